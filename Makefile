@@ -1,0 +1,74 @@
+# GASPIX build, tests and sign-off
+
+SHELL := /bin/bash
+export TMPDIR ?= /tmp
+HOME ?= /tmp
+XSCHEMRC := xschem/xschemrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SPOT ?= 5
+CORNER ?= tt
+
+.PHONY: all netlist rtl generated check tests signoff frame clean
+
+all: netlist rtl
+
+# Netlist the analog top with xschem
+netlist: build/xschem/gaspix.spice
+
+build/xschem/gaspix.spice: xschem/gaspix.sch $(wildcard xschem/*.sym) $(XSCHEMRC)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	rm -f $@
+	cd build/xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile ../../$(XSCHEMRC) -o . ../../xschem/gaspix.sch
+	@test -s $@ || { echo "netlist: xschem wrote no $@"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "netlist: a symbol is missing"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt gaspix ' $@ || { echo "netlist: no gaspix subcircuit in $@"; rm -f $@; exit 1; }
+	@echo "netlist: $@ has $$(grep -c '^x' $@) block instances"
+
+# Compile the centroid logic for d_cosim
+rtl: build/rtl/centroid.vvp
+
+build/rtl/centroid.vvp: rtl/centroid.sv rtl/centroid_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ rtl/centroid_cosim.sv rtl/centroid.sv
+
+build/rtl/centroid_tb.vvp: rtl/centroid.sv tests/centroid_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ tests/centroid_tb.sv rtl/centroid.sv
+
+# Regenerate the generated sources and compare them with the committed ones
+generated:
+	@mkdir -p build/generated
+	@for file in analog/pixel_array.spice benches/spots.sp benches/light.sp xschem/gaspix.sch xschem/pixel_array.sym; do cp $$file build/generated/; done
+	tclsh tools/pixel_array.tcl
+	tclsh tools/spots.tcl
+	tclsh tools/xschem_top.tcl
+	@status=0; for file in analog/pixel_array.spice benches/spots.sp benches/light.sp xschem/gaspix.sch xschem/pixel_array.sym; do \
+	  cmp -s $$file build/generated/$$(basename $$file) || { echo "generated: $$file differs from its generator's output"; status=1; }; \
+	done; exit $$status
+
+# Run the project's own tests
+tests: all generated build/rtl/centroid_tb.vvp
+	vvp -n build/rtl/centroid_tb.vvp | tee build/rtl/centroid_tb.log
+	@tail -1 build/rtl/centroid_tb.log | grep -q ' 0 failed' || { echo "tests: centroid testbench failed"; exit 1; }
+	tclsh tests/test_measure.tcl
+	tclsh tests/test_readout.tcl
+
+# Run the sign-off on every configuration
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  tail -1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
+	  test $$status -eq 0 || exit $$status; \
+	done
+
+check: tests signoff
+
+# Whole macro at one corner with one spot
+frame: all
+	signoff sim signoff/gaspix.toml frame --corner $(CORNER) --at spot=$(SPOT)
+
+clean:
+	rm -rf build

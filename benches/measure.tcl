@@ -1,0 +1,147 @@
+# Bench measurements
+
+namespace eval measure {}
+
+# Read an ngspice wrdata file written with wr_singlescale and wr_vecnames
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "measure: $path holds fewer than two data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} {
+        error "measure: $path has no header of vector names"
+    }
+    set columns [lrepeat [llength $names] {}]
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "measure: $path line $row has [llength $fields] fields, expected [llength $names]"
+        }
+        set index 0
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "measure: $path line $row has a non-numeric field '$field'"
+            }
+            lset columns $index end+1 [expr {double($field)}]
+            incr index
+        }
+    }
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    return [list $names $table]
+}
+
+# Return the time after which a waveform stays within tolerance of its last value
+proc measure::settle_time {times values tolerance} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "measure: settle_time needs equal time and value lists of two or more points"
+    }
+    set final [lindex $values end]
+    set band [expr {abs($final) * $tolerance}]
+    if {$band <= 0.0} {
+        error "measure: final value $final leaves no tolerance band"
+    }
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        if {abs([lindex $values $index] - $final) > $band} {
+            break
+        }
+    }
+    if {$index < 0} {
+        return [lindex $times 0]
+    }
+
+    # Interpolate to the band edge between the last point outside and the first inside
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
+    if {$v1 == $v0} {
+        return $t1
+    }
+    return [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+}
+
+# Return the latest settle time over every column but the first
+proc measure::settle_all {names table tolerance} {
+    set times [dict get $table [lindex $names 0]]
+    set latest ""
+    foreach name [lrange $names 1 end] {
+        set settled [settle_time $times [dict get $table $name] $tolerance]
+        if {$latest eq "" || $settled > $latest} {
+            set latest $settled
+        }
+    }
+    return $latest
+}
+
+# Return the x where y first crosses level in the given direction, interpolated in log x
+proc measure::log_crossing {xs ys level direction} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "measure: log_crossing needs equal x and y lists of two or more points"
+    }
+    if {$direction ni {rise fall}} {
+        error "measure: direction must be rise or fall, not $direction"
+    }
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set x0 [lindex $xs [expr {$index - 1}]]
+        set x1 [lindex $xs $index]
+        set y0 [lindex $ys [expr {$index - 1}]]
+        set y1 [lindex $ys $index]
+        if {$x0 <= 0 || $x1 <= 0} {
+            error "measure: log_crossing needs positive x"
+        }
+        if {($direction eq "rise" && $y0 < $level && $y1 >= $level) ||
+            ($direction eq "fall" && $y0 > $level && $y1 <= $level)} {
+            set share [expr {($level - $y0) / ($y1 - $y0)}]
+            return [expr {exp(log($x0) + $share * (log($x1) - log($x0)))}]
+        }
+    }
+    error "measure: no $direction crossing of $level"
+}
+
+# Return the code whose current lies nearest the target in ratio
+proc measure::nearest_code {currents target} {
+    if {[llength $currents] == 0} {
+        error "measure: no trim currents"
+    }
+    set best ""
+    set code 0
+    foreach current $currents {
+        if {![string is double -strict $current] || $current <= 0} {
+            error "measure: trim code $code gave current '$current'"
+        }
+        set distance [expr {abs(log($current / $target))}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set chosen $code
+        }
+        incr code
+    }
+    return $chosen
+}
+
+# Return the x where y rises through the middle of its own swing, which must be at least min_swing
+proc measure::swing_crossing {xs ys min_swing} {
+    if {[llength $ys] < 2} {
+        error "measure: swing_crossing needs two or more points"
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    if {$high - $low < $min_swing} {
+        error [format "measure: output swings only %.3g V, less than %.3g V" [expr {$high - $low}] $min_swing]
+    }
+    return [log_crossing $xs $ys [expr {($low + $high) / 2.0}] rise]
+}

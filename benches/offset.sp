@@ -1,0 +1,116 @@
+* pixel comparator offset
+.include ../analog/pixel.spice
+.include ../analog/line_receiver.spice
+.include ../analog/bias_generator.spice
+.include photodiode.sp
+
+.param vdd=1.8
+.param rsource=10k
+
+* supply
+vsupply vdd 0 {vdd}
+
+* bias and its loads
+xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por vdd 0 bias_generator
+xtail_load vdd vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=4 ad=18.27 as=18.27 pd=126.58 ps=126.58
+xbuffer_diode ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac_diode ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cpor por 0 5f
+
+* vth at Voc of the photodiode model for 1 nA and the run temperature
+.param is_ref=2f n_ref=1.05 eg_ref=1.12 xti_ref=3 iref=1n
+bvth vth_source 0 v = 'n_ref*8.617333e-5*(temper+273.15)*ln(iref/(is_ref*pow((temper+273.15)/300.15, xti_ref/n_ref)*exp(eg_ref/(n_ref*8.617333e-5*(temper+273.15))*((temper+273.15)/300.15-1))) + 1)'
+rvth vth_source vth 4.7k
+cvth vth 0 200f
+
+* pd sweep source
+* rsource is raised to 1 Tohm for the transient so that only the photodiode drives pd.
+vsweep pd_source 0 0
+rsweep pd_source pd {rsource}
+
+* lit photodiode, dark for the dc sweep
+xphotodiode pd 0 photodiode iph0=0 iph1=10n tstep=1u
+
+* reset, high from 0.1 us to 2 us
+vreset rst_source 0 pwl(0 0 100n 0 101n {vdd} 2u {vdd} 2.001u 0)
+rreset rst_source rst 1k
+
+* pixel under test
+vmeter vdd vdd_pixel 0
+xdut pd rst vth vbp_pixel row_n col_n vdd_pixel 0 pixel
+
+* pull-down drains of the seven other pixels and wire, each line
+xrow_others row_n 0 0 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.5 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
+crow_wire row_n 0 40f
+xcol_others col_n 0 0 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.5 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
+ccol_wire col_n 0 40f
+
+* receivers, loaded by a logic input and wire
+xrow_receiver row_n row_hit vbp_pullup vdd 0 line_receiver
+xcol_receiver col_n col_hit vbp_pullup vdd 0 line_receiver
+xrow_gate_n row_gate row_hit 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrow_gate_p row_gate row_hit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+crow_hit row_hit 0 5f
+xcol_gate_n col_gate col_hit 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xcol_gate_p col_gate col_hit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ccol_hit col_hit 0 5f
+
+* pull-up gates of the other 14 receivers
+xidle_receiver1 idle_n1 idle_hit1 vbp_pullup vdd 0 line_receiver
+xidle_receiver2 idle_n2 idle_hit2 vbp_pullup vdd 0 line_receiver
+xidle_receiver3 idle_n3 idle_hit3 vbp_pullup vdd 0 line_receiver
+xidle_receiver4 idle_n4 idle_hit4 vbp_pullup vdd 0 line_receiver
+xidle_receiver5 idle_n5 idle_hit5 vbp_pullup vdd 0 line_receiver
+xidle_receiver6 idle_n6 idle_hit6 vbp_pullup vdd 0 line_receiver
+xidle_receiver7 idle_n7 idle_hit7 vbp_pullup vdd 0 line_receiver
+xidle_receiver8 idle_n8 idle_hit8 vbp_pullup vdd 0 line_receiver
+xidle_receiver9 idle_n9 idle_hit9 vbp_pullup vdd 0 line_receiver
+xidle_receiver10 idle_n10 idle_hit10 vbp_pullup vdd 0 line_receiver
+xidle_receiver11 idle_n11 idle_hit11 vbp_pullup vdd 0 line_receiver
+xidle_receiver12 idle_n12 idle_hit12 vbp_pullup vdd 0 line_receiver
+xidle_receiver13 idle_n13 idle_hit13 vbp_pullup vdd 0 line_receiver
+xidle_receiver14 idle_n14 idle_hit14 vbp_pullup vdd 0 line_receiver
+
+.control
+set num_threads=1
+save v(pd) v(vth) v(row_n) v(row_hit) v(col_hit) i(vmeter) v(vdd)
+
+* find vth at this corner
+op
+let vth_op = v(vth)
+let vhalf = v(vdd)/2
+set vhalf = $&vhalf
+
+* sweep pd upwards, coarse then fine, trip where row_n falls through vdd/2
+* Keep the sweeps short, because every dc point is slow in the HSPICE-compatible mode.
+let start = vth_op - 0.06
+let stop = vth_op + 0.06
+dc vsweep $&start $&stop 1m
+meas dc coarse_trip_v when v(row_n)=$vhalf fall=1
+let start = coarse_trip_v - 2m
+let stop = coarse_trip_v + 2m
+dc vsweep $&start $&stop 0.05m
+meas dc pd_trip_v find v(pd) when v(row_n)=$vhalf fall=1
+meas dc vth_v find v(vth) when v(row_n)=$vhalf fall=1
+let offset_mv = (pd_trip_v - vth_v)*1000
+print offset_mv
+
+* charge pd at 10 nA from reset
+alterparam rsource=1e12
+reset
+tran 2n 10u
+meas tran pixel_current_a avg i(vmeter) from=1.5u to=1.95u
+let pixel_current_na = pixel_current_a*1e9
+meas tran t_vth when v(pd)=v(vth) cross=1 td=2.01u
+meas tran t_line when v(row_n)=$vhalf fall=1 td=2.01u
+meas tran t_row_hit when v(row_hit)=$vhalf rise=1 td=2.01u
+meas tran t_col_hit when v(col_hit)=$vhalf rise=1 td=2.01u
+let comparator_delay_us = (t_line - t_vth)*1e6
+let t_hit = t_row_hit
+if t_col_hit > t_row_hit
+  let t_hit = t_col_hit
+end
+let line_delay_us = (t_hit - t_line)*1e6
+print pixel_current_na comparator_delay_us line_delay_us
+.endc
+.end

@@ -1,0 +1,102 @@
+GASPIX power-up in continuous mode, capture every 5 us
+* The anodes sit at their Voc before the supply rises. A capture may miss the spot
+* while pd_ref settles, but must never report valid with wrong codes.
+
+.include ../analog/pixel.spice
+.include ../analog/line_receiver.spice
+.include ../analog/trim_dac.spice
+.include ../analog/threshold_buffer.spice
+.include ../analog/bias_generator.spice
+.include ../analog/pixel_array.spice
+.include ../build/xschem/gaspix.spice
+.include photodiode.sp
+
+.param spot = 5
+.param trim_code = 13
+.param trim_test_level = 0
+.param lit0 = 10n lit1 = 10n dark0 = 100p dark1 = 100p tstep = 1
+.param ramp = 10u
+.param period = 5u
+.param stop = 100u
+.csparam period = {period}
+.csparam stop = {stop}
+* supply ramps from 0
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+.include macro.sp
+.include centroid.sp
+
+* continuous mode
+vreset reset_source 0 0
+rreset reset_source pix_rst 1k
+
+* logic reset released at 1 us, capture high for 0.5 us every period
+vrst_n rst_n_source 0 pwl(0 0 1u 0 {1u + 2n} {vdd})
+rrst_n rst_n_source rst_n 1k
+vcapture capture_source 0 pulse(0 {vdd} {period} 2n 2n {0.5u - 2n} {period})
+rcapture capture_source capture 1k
+
+.control
+set num_threads=1
+save por pd_ref row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid
+tran 10n $&stop
+
+let half = supply_voltage / 2
+let false_captures = 0
+let exact_captures = 0
+let first_exact_us = -1
+let unread = 0
+
+* Read each capture 0.5 us after its falling edge
+let read_time = period + 1u
+while read_time lt stop
+  let row_code = 0
+  let col_code = 0
+  let weight = 8
+  foreach signal row_code3 row_code2 row_code1 row_code0
+    let level = -1
+    meas tran level find v($signal) at=$&read_time
+    let unread = unread + (level lt -0.5)
+    let row_code = row_code + weight * (level gt half)
+    let weight = weight / 2
+  end
+  let weight = 8
+  foreach signal col_code3 col_code2 col_code1 col_code0
+    let level = -1
+    meas tran level find v($signal) at=$&read_time
+    let unread = unread + (level lt -0.5)
+    let col_code = col_code + weight * (level gt half)
+    let weight = weight / 2
+  end
+  let level = -1
+  meas tran level find v(valid) at=$&read_time
+  let unread = unread + (level lt -0.5)
+  let exact = (row_code eq row_expected) * (col_code eq col_expected)
+  if level gt half
+    if exact gt 0
+      let exact_captures = exact_captures + 1
+      if first_exact_us lt 0
+        let first_exact_us = (read_time - 1u) * 1e6
+      end
+    else
+      let false_captures = false_captures + 1
+      echo "powerup: false capture at $&read_time s, codes $&row_code and $&col_code"
+    end
+  end
+  let read_time = read_time + period
+end
+
+* por release, for the datasheet
+let por_fall_us = -1
+meas tran por_fall_us when v(por)=$&half fall=1
+let por_fall_us = por_fall_us * 1e6
+
+if unread gt 0
+  echo "powerup: $&unread logic outputs could not be read"
+else
+  echo "false_captures = $&false_captures"
+end
+echo "exact_captures = $&exact_captures"
+echo "first_exact_us = $&first_exact_us"
+echo "por_fall_us = $&por_fall_us"
+.endc
+.end

@@ -1,0 +1,196 @@
+* bias start-up testbench
+.include ../analog/bias_generator.spice
+.include ../analog/line_receiver.spice
+
+* Ramp the supply
+vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})
+rsupply supply vdd 1
+vbias vdd vdd_bias 0
+
+* Measure the bias generator's own current
+xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por vdd_bias 0 bias_generator
+
+* Load vbp_pixel with 64 pixel tails
+cpixwire vbp_pixel 0 250f
+xtail1 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail2 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail4 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail5 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail6 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail7 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail8 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail9 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail10 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail11 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail12 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail13 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail14 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail15 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail16 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail17 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail18 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail19 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail20 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail21 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail22 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail23 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail24 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail25 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail26 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail27 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail28 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail29 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail30 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail31 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail32 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail33 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail34 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail35 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail36 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail37 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail38 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail39 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail40 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail41 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail42 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail43 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail44 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail45 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail46 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail47 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail48 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail49 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail50 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail51 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail52 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail53 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail54 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail55 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail56 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail57 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail58 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail59 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail60 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail61 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail62 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail63 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail64 tails vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vpixel tails pair 0
+
+* Sink the tails into the input pairs
+* One wide device stands for the 128 input devices, with its gate at vth.
+xpair 0 vth_ref pair pair sky130_fd_pr__pfet_01v8 w=256 l=2 nf=128 ad=74.24 as=74.24 pd=512.58 ps=512.58
+vvth vth_source 0 0.36
+rvth vth_source vth_ref 4.7k
+
+* Load vbp_pullup with 16 receivers
+* Every line is held low, the case where the pull-ups draw current.
+cpullwire vbp_pullup 0 100f
+xrx1 lines hit1 vbp_pullup vdd 0 line_receiver
+xrx2 lines hit2 vbp_pullup vdd 0 line_receiver
+xrx3 lines hit3 vbp_pullup vdd 0 line_receiver
+xrx4 lines hit4 vbp_pullup vdd 0 line_receiver
+xrx5 lines hit5 vbp_pullup vdd 0 line_receiver
+xrx6 lines hit6 vbp_pullup vdd 0 line_receiver
+xrx7 lines hit7 vbp_pullup vdd 0 line_receiver
+xrx8 lines hit8 vbp_pullup vdd 0 line_receiver
+xrx9 lines hit9 vbp_pullup vdd 0 line_receiver
+xrx10 lines hit10 vbp_pullup vdd 0 line_receiver
+xrx11 lines hit11 vbp_pullup vdd 0 line_receiver
+xrx12 lines hit12 vbp_pullup vdd 0 line_receiver
+xrx13 lines hit13 vbp_pullup vdd 0 line_receiver
+xrx14 lines hit14 vbp_pullup vdd 0 line_receiver
+xrx15 lines hit15 vbp_pullup vdd 0 line_receiver
+xrx16 lines hit16 vbp_pullup vdd 0 line_receiver
+vpullup lines 0 0
+
+* Load ibias_buf with the buffer's diode
+* The mirror copies have drain at vdd and stand for gate load alone.
+xbufdiode bufload bufload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbufgate1 vdd bufload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbufgate2 vdd bufload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbufgate3 vdd bufload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vbuf bufload ibias_buf 0
+cbufwire ibias_buf 0 20f
+
+* Load ibias_dac with the DAC reference
+xdacdiode1 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacdiode2 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacdiode3 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacdiode4 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacdiode5 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacdiode6 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacdiode7 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacdiode8 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacgate1 vdd dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacgate2 vdd dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdacgate3 vdd dacload vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+vdac dacload ibias_dac 0
+cdacwire ibias_dac 0 20f
+
+* Load por with its wire
+cporwire por 0 20f
+
+.option method=gear
+.tran 10n {(ramp_us+120)*1u} 0 {0.1u+ramp_us*0.9n}
+
+.control
+set num_threads=1
+save i(vpixel) i(vpullup) i(vbuf) i(vdac) i(vsupply) i(vbias) v(por) v(vdd)
+run
+
+* Write currents for the settling script
+set wr_singlescale
+set wr_vecnames
+wrdata startup_currents.txt i(vpixel) i(vpullup) i(vbuf) i(vdac)
+
+* Find the last fall of por through half the final supply
+* Preset the figure, so a run where por never falls reports -1.
+let last = length(time) - 1
+let index = vector(length(time))
+let half = v(vdd)[last] / 2
+let high = v(por) gt half
+let fall = vecmax(index * high)
+let por_fall_us = -1
+if vecmax(high) gt 0
+  if fall lt last
+    let t0 = time[fall]
+    let t1 = time[fall + 1]
+    let v0 = v(por)[fall]
+    let v1 = v(por)[fall + 1]
+    let por_fall_us = (t0 + (half - v0) * (t1 - t0) / (v1 - v0)) * 1e6
+  end
+end
+
+* Find when every bias current stays within 2% of its last value
+let settled = 0
+foreach current i(vpixel) i(vpullup) i(vbuf) i(vdac)
+  let wave = $current
+  let final = wave[last]
+  let band = abs(final) * 0.02
+  let outside = abs(wave - final) gt band
+  let edge_index = vecmax(index * outside)
+  let edge_time = time[0]
+  if vecmax(outside) gt 0
+    let t0 = time[edge_index]
+    let t1 = time[edge_index + 1]
+    let w0 = wave[edge_index]
+    let w1 = wave[edge_index + 1]
+    let edge = final - band + 2 * band * (w0 gt final)
+    let edge_time = t0 + (edge - w0) * (t1 - t0) / (w1 - w0)
+  end
+  if edge_time gt settled
+    let settled = edge_time
+  end
+end
+
+* Print figures
+let por_margin_us = por_fall_us - settled * 1e6
+let ibias_dac_na = i(vdac)[last] * 1e9
+let i_supply_ua = -i(vsupply)[last] * 1e6
+let i_bias_ua = i(vbias)[last] * 1e6
+print por_fall_us por_margin_us ibias_dac_na i_supply_ua i_bias_ua
+.endc
+
+.end

@@ -1,0 +1,183 @@
+# Measurement tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+
+set passed 0
+set failed 0
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gaspix_test_measure_[pid]]
+file mkdir $scratch
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "pass $name"
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+# Expect a value within a relative tolerance
+proc near {name got expected tolerance} {
+    set ok [expr {abs($got - $expected) <= $tolerance * abs($expected)}]
+    report $name $ok "got $got, expected $expected"
+}
+
+# Expect an error whose message matches a pattern
+proc fails {name script pattern} {
+    set code [catch {uplevel 1 $script} message]
+    report $name [expr {$code == 1 && [string match $pattern $message]}] "returned '$message'"
+}
+
+# Write a wrdata-style table
+proc write_table {path names rows} {
+    set handle [open $path w]
+    puts $handle " [join $names {   }]"
+    foreach row $rows {
+        puts $handle " [join [lmap value $row {format %.8e $value}] {  }]"
+    }
+    close $handle
+}
+
+# Build a first-order settling record
+proc exponential {t_start tau final initial stop step} {
+    set rows {}
+    for {set t 0.0} {$t <= $stop + 1e-15} {set t [expr {$t + $step}]} {
+        if {$t < $t_start} {
+            set value $initial
+        } else {
+            set value [expr {$final + ($initial - $final) * exp(-($t - $t_start) / $tau)}]
+        }
+        lappend rows [list $t $value]
+    }
+    return $rows
+}
+
+proc column {rows index} {
+    lmap row $rows {lindex $row $index}
+}
+
+puts "settle_time"
+set rising [exponential 0 10e-6 1.0 0.0 200e-6 0.05e-6]
+near "rising exponential settles at tau ln 50" \
+    [measure::settle_time [column $rising 0] [column $rising 1] 0.02] [expr {10e-6 * log(50)}] 0.01
+set falling [exponential 0 10e-6 1.0 2.0 200e-6 0.05e-6]
+near "falling exponential settles at tau ln 50" \
+    [measure::settle_time [column $falling 0] [column $falling 1] 0.02] [expr {10e-6 * log(50)}] 0.01
+set negative [exponential 0 10e-6 -1.0 0.0 200e-6 0.05e-6]
+near "negative current settles alike" \
+    [measure::settle_time [column $negative 0] [column $negative 1] 0.02] [expr {10e-6 * log(50)}] 0.01
+near "flat record is settled at its start" \
+    [measure::settle_time {0 1e-6 2e-6} {1.0 1.0 1.0} 0.02] 1e-9 1.0
+fails "final value of zero" {measure::settle_time {0 1 2} {1 0.5 0} 0.02} "*no tolerance band*"
+fails "single point" {measure::settle_time {0} {1} 0.02} "*two or more*"
+
+puts "settle_all"
+set fast [exponential 0 5e-6 1.0 0.0 200e-6 0.1e-6]
+set slow [exponential 0 20e-6 2.0 0.0 200e-6 0.1e-6]
+set expected [expr {20e-6 * log(50)}]
+foreach order {{fast slow} {slow fast}} {
+    set table [dict create time [column $fast 0]]
+    foreach name $order {
+        dict set table i($name) [column [set $name] 1]
+    }
+    near "latest column wins, order $order" \
+        [measure::settle_all [list time i([lindex $order 0]) i([lindex $order 1])] $table 0.02] $expected 0.01
+}
+
+puts "read_table"
+set path [file join $scratch good.txt]
+write_table $path {time i(a) i(b)} {{0 1 2} {1e-6 3 4}}
+lassign [measure::read_table $path] names table
+report "header names" [expr {$names eq {time i(a) i(b)}}] "got $names"
+report "column values" [expr {[dict get $table i(b)] eq {2.0 4.0}}] "got [dict get $table i(b)]"
+fails "missing file" {measure::read_table [file join $scratch none.txt]} "*no data file*"
+set path [file join $scratch short.txt]
+set handle [open $path w]
+puts $handle " time i(a)\n 0 1\n 1e-6 2 3"
+close $handle
+fails "row with an extra field" {measure::read_table $path} "*fields*"
+set path [file join $scratch garbled.txt]
+set handle [open $path w]
+puts $handle " time i(a)\n 0 1\n 1e-6 nan"
+close $handle
+fails "non-numeric field" {measure::read_table $path} "*non-numeric*"
+
+puts "settle.tcl"
+# Run the post script on a record that settles at a known time
+proc run_settle {name rows ramp_us} {
+    global root scratch env
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    if {$rows ne ""} {
+        write_table [file join $folder startup_currents.txt] {time i(vbias)} $rows
+    }
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_RAMP_US) $ramp_us
+    set code [catch {exec tclsh [file join $root benches settle.tcl] 2>@1} output]
+    return [list $code $output]
+}
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return $value
+    }
+    return nan
+}
+set early [exponential 0 10e-6 1.0 0.0 1100e-6 1e-6]
+lassign [run_settle early $early 1000] code output
+near "slow ramp settled long before its end: settle_us" [figure $output settle_us] [expr {10 * log(50)}] 0.02
+report "slow ramp settled long before its end: after ramp is zero" \
+    [expr {$code == 0 && [figure $output settle_after_ramp_us] == 0}] $output
+set late [exponential [expr {1005e-6 - 10e-6 * log(50)}] 10e-6 1.0 0.0 1100e-6 0.2e-6]
+lassign [run_settle late $late 1000] code output
+near "settled 5 us after the ramp end" [figure $output settle_after_ramp_us] 5.0 0.02
+lassign [run_settle missing "" 10] code output
+report "missing record fails" [expr {$code != 0 && [string match "*no data file*" $output]}] $output
+lassign [run_settle badramp $early abc] code output
+report "garbled ramp fails" [expr {$code != 0}] $output
+
+puts "log_crossing"
+set xs {}
+set ys {}
+for {set k 0} {$k <= 40} {incr k} {
+    set x [expr {1e-10 * pow(10, $k / 20.0)}]
+    lappend xs $x
+    lappend ys [expr {1.8 / (1 + pow(1.3e-9 / $x, 8))}]
+}
+near "rising crossing at 1.3 nA" [measure::log_crossing $xs $ys 0.9 rise] 1.3e-9 0.02
+set inverted [lmap y $ys {expr {1.8 - $y}}]
+near "falling crossing at 1.3 nA" [measure::log_crossing $xs $inverted 0.9 fall] 1.3e-9 0.02
+fails "rising edge asked of a falling signal" {measure::log_crossing $xs $inverted 0.9 rise} "*no rise crossing*"
+fails "unknown direction" {measure::log_crossing $xs $ys 0.9 up} "*rise or fall*"
+fails "empty sweep" {measure::log_crossing {} {} 0.9 rise} "*two or more*"
+fails "zero current in sweep" {measure::log_crossing {0 1e-9} {0 1.8} 0.9 rise} "*positive*"
+
+puts "swing_crossing"
+set partial [lmap x $xs {expr {0.02 + 0.93 / (1 + pow(1.3e-9 / $x, 8))}}]
+near "partial swing crosses its own middle at 1.3 nA" [measure::swing_crossing $xs $partial 0.45] 1.3e-9 0.02
+set shifted [lmap x $xs {expr {0.02 + 0.93 / (1 + pow(0.65e-9 / $x, 8))}}]
+near "half the current halves the trip" [measure::swing_crossing $xs $shifted 0.45] 0.65e-9 0.02
+fails "falling output is no trip" {measure::swing_crossing $xs [lreverse $partial] 0.45} "*no rise crossing*"
+fails "output that never switches" {measure::swing_crossing $xs [lmap y $partial {expr {$y * 0.1}}] 0.45} "*swings only*"
+fails "single point" {measure::swing_crossing {1e-9} {0.5} 0.45} "*two or more*"
+
+puts "nearest_code"
+set ascending {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend ascending [expr {22.3e-12 * (32 + $code)}]
+}
+report "ascending DAC reaches 1 nA at code 13" [expr {[measure::nearest_code $ascending 1e-9] == 13}] \
+    [measure::nearest_code $ascending 1e-9]
+report "descending DAC reaches 1 nA at code 18" [expr {[measure::nearest_code [lreverse $ascending] 1e-9] == 18}] \
+    [measure::nearest_code [lreverse $ascending] 1e-9]
+report "unit of 31 pA trims to code 0" \
+    [expr {[measure::nearest_code [lmap current $ascending {expr {$current * 31.0 / 22.3}}] 1e-9] == 0}] ""
+fails "garbled current" {measure::nearest_code {1e-9 abc} 1e-9} "*code 1*"
+fails "no currents" {measure::nearest_code {} 1e-9} "*no trim currents*"
+fails "negative current" {measure::nearest_code {1e-9 -1e-9} 1e-9} "*code 1*"
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
