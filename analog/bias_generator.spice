@@ -101,9 +101,14 @@ xpulld vbp_pullup vbp_pullup vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=
 xpulldec vbp_pullup vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Supply slew detector
-xslewcap vdd slew sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* The bias follows vdd until the ramp ends, so hold the delay while the
+* supply still rises. The diode current decays slowly after a fast ramp,
+* which stretches por to several tens of microseconds.
+* Arm it only while por is high, so supply noise in operation never restarts
+* the delay.
+xslewcap vdd slew sky130_fd_pr__cap_mim_m3_1 w=25 l=25   ; a 1 ms ramp still holds at every corner
 xslewd slew slew vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslewm1 slewsum slew vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslewm1 slewsum slew vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; eight units against the 10 nA pull-up
 xslewm2 slewsum slew vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xslewm3 slewsum slew vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xslewm4 slewsum slew vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,21 +119,31 @@ xslewm8 slewsum slew vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 xslewarm kickb por slewsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Supply level detector
-xlvlp level level vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Release near 1.3 V at typical and below 1.45 V at ss and 0 C. The level
+* stays active after por falls, so a supply dip asserts por again.
+xlvlp level level vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; one PMOS and one NMOS threshold
 xlvlsink level nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlvln lowsup level vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlowp lowsup vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlvlhys1 lowsup level hyssource vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlvln lowsup level vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide for a low trip at ss
+xlowp lowsup vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; one pixel tail, 20 nA
+
+* Add hysteresis once por falls
+* Switch the extra pull-downs at their source, away from nbias, because a
+* switched drain on an nbias mirror kicks every bias output at por release.
+xlvlhys1 lowsup level hyssource vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; triple width lowers the trip once por falls
 xlvlhys2 lowsup level hyssource vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhysarm hyssource porb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Combine hold requests
+* kickb is low while the core is kicked, the supply rises or the supply is
+* low.
+xkickp1 kickup vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; two pixel tails in series, near 10 nA
+xkickp2 kickb vbp_pixel kickup vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlowhold kickb lowsup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Power-on delay
 * The cap hangs from vdd, so delay follows the supply up. It is held at vdd
-* while kick is high and then drained by one 10 nA unit.
-xkickp1 kickup vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; two pixel tails in series, near 10 nA
-xkickp2 kickb vbp_pixel kickup vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkickn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* while kickb is low and then drained by one 10 nA unit.
 xclear delay kickb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrain delay nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelaycap vdd delay sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; about 6 us at 10 nA

@@ -145,3 +145,61 @@ proc measure::swing_crossing {xs ys min_swing} {
     }
     return [log_crossing $xs $ys [expr {($low + $high) / 2.0}] rise]
 }
+
+# Check that every column but the first ends within a factor of its nominal magnitude
+proc measure::check_final {names table nominal factor} {
+    foreach name [lrange $names 1 end] {
+        if {![dict exists $nominal $name]} {
+            error "measure: no nominal value for $name"
+        }
+        set expected [dict get $nominal $name]
+        set final [expr {abs([lindex [dict get $table $name] end])}]
+        if {$final < $expected / $factor || $final > $expected * $factor} {
+            error [format "measure: %s ends at %.4g, not within a factor of %g of %.4g" $name $final $factor $expected]
+        }
+    }
+}
+
+# Return the time of the last fall through level; the waveform must end below it
+proc measure::last_fall {times values level} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: last_fall needs equal time and value lists of two or more points"
+    }
+    if {[lindex $values end] >= $level} {
+        error "measure: the signal ends above $level and never falls for good"
+    }
+    for {set index [expr {[llength $values] - 1}]} {$index > 0} {incr index -1} {
+        set v0 [lindex $values [expr {$index - 1}]]
+        set v1 [lindex $values $index]
+        if {$v0 >= $level && $v1 < $level} {
+            set t0 [lindex $times [expr {$index - 1}]]
+            set t1 [lindex $times $index]
+            return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+    }
+    error "measure: the signal never rises to $level"
+}
+
+# Read name and value pairs, one pair a line, with # comments
+proc measure::read_pairs {path} {
+    if {![file readable $path]} {
+        error "measure: no file $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set pairs [dict create]
+    set row 0
+    foreach line $lines {
+        incr row
+        set line [string trim [regsub {#.*} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "measure: $path line $row is not a name and a number"
+        }
+        dict set pairs {*}$line
+    }
+    return $pairs
+}

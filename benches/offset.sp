@@ -1,4 +1,5 @@
 * pixel comparator offset
+
 .include ../analog/pixel.spice
 .include ../analog/line_receiver.spice
 .include ../analog/bias_generator.spice
@@ -10,17 +11,23 @@
 * supply
 vsupply vdd 0 {vdd}
 
-* bias and its loads
+* bias
 xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por vdd 0 bias_generator
+
+* tails of the other 63 pixels, as one wide device
 xtail_load vdd vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=4 ad=18.27 as=18.27 pd=126.58 ps=126.58
-xbuffer_diode ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac_diode ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* buffer and DAC reference diodes
+* The DAC diode is its eight W=2 L=10 units as one device.
+xbuffer_diode ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdac_diode ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cpor por 0 5f
 
 * vth at Voc of the photodiode model for 1 nA and the run temperature
 .param is_ref=2f n_ref=1.05 eg_ref=1.12 xti_ref=3 iref=1n
 bvth vth_source 0 v = 'n_ref*8.617333e-5*(temper+273.15)*ln(iref/(is_ref*pow((temper+273.15)/300.15, xti_ref/n_ref)*exp(eg_ref/(n_ref*8.617333e-5*(temper+273.15))*((temper+273.15)/300.15-1))) + 1)'
 rvth vth_source vth 4.7k
+* vth wire and the other 63 comparator inputs
 cvth vth 0 200f
 
 * pd sweep source
@@ -35,14 +42,14 @@ xphotodiode pd 0 photodiode iph0=0 iph1=10n tstep=1u
 vreset rst_source 0 pwl(0 0 100n 0 101n {vdd} 2u {vdd} 2.001u 0)
 rreset rst_source rst 1k
 
-* pixel under test
+* pixel under test, with its supply ammeter
 vmeter vdd vdd_pixel 0
 xdut pd rst vth vbp_pixel row_n col_n vdd_pixel 0 pixel
 
 * pull-down drains of the seven other pixels and wire, each line
-xrow_others row_n 0 0 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.5 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
+xrow_others row_n 0 0 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
 crow_wire row_n 0 40f
-xcol_others col_n 0 0 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.5 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
+xcol_others col_n 0 0 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
 ccol_wire col_n 0 40f
 
 * receivers, loaded by a logic input and wire

@@ -17,7 +17,7 @@ GASPIX power-up in continuous mode, capture every 5 us
 .param lit0 = 10n lit1 = 10n dark0 = 100p dark1 = 100p tstep = 1
 .param ramp = 10u
 .param period = 5u
-.param stop = 100u
+.param stop = 160u
 .csparam period = {period}
 .csparam stop = {stop}
 * supply ramps from 0
@@ -29,9 +29,12 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 vreset reset_source 0 0
 rreset reset_source pix_rst 1k
 
-* logic reset released at 1 us, capture high for 0.5 us every period
-vrst_n rst_n_source 0 pwl(0 0 1u 0 {1u + 2n} {vdd})
+* Release the logic reset at the ramp end, as a supply supervisor would. The RTL's
+* bridges switch at half the final supply, so they can't show logic below 1.62 V.
+vrst_n rst_n_source 0 pwl(0 0 {ramp} 0 {ramp + 2n} {vdd})
 rrst_n rst_n_source rst_n 1k
+
+* capture high for 0.5 us every period
 vcapture capture_source 0 pulse(0 {vdd} {period} 2n 2n {0.5u - 2n} {period})
 rcapture capture_source capture 1k
 

@@ -140,57 +140,18 @@ set num_threads=1
 save i(vpixel) i(vpullup) i(vbuf) i(vdac) i(vsupply) i(vbias) v(por) v(vdd)
 run
 
-* Write currents for the settling script
+* Write currents and por for the settling script
 set wr_singlescale
 set wr_vecnames
 wrdata startup_currents.txt i(vpixel) i(vpullup) i(vbuf) i(vdac)
-
-* Find the last fall of por through half the final supply
-* Preset the figure, so a run where por never falls reports -1.
-let last = length(time) - 1
-let index = vector(length(time))
-let half = v(vdd)[last] / 2
-let high = v(por) gt half
-let fall = vecmax(index * high)
-let por_fall_us = -1
-if vecmax(high) gt 0
-  if fall lt last
-    let t0 = time[fall]
-    let t1 = time[fall + 1]
-    let v0 = v(por)[fall]
-    let v1 = v(por)[fall + 1]
-    let por_fall_us = (t0 + (half - v0) * (t1 - t0) / (v1 - v0)) * 1e6
-  end
-end
-
-* Find when every bias current stays within 2% of its last value
-let settled = 0
-foreach current i(vpixel) i(vpullup) i(vbuf) i(vdac)
-  let wave = $current
-  let final = wave[last]
-  let band = abs(final) * 0.02
-  let outside = abs(wave - final) gt band
-  let edge_index = vecmax(index * outside)
-  let edge_time = time[0]
-  if vecmax(outside) gt 0
-    let t0 = time[edge_index]
-    let t1 = time[edge_index + 1]
-    let w0 = wave[edge_index]
-    let w1 = wave[edge_index + 1]
-    let edge = final - band + 2 * band * (w0 gt final)
-    let edge_time = t0 + (edge - w0) * (t1 - t0) / (w1 - w0)
-  end
-  if edge_time gt settled
-    let settled = edge_time
-  end
-end
+wrdata startup_por.txt v(por) v(vdd)
 
 * Print figures
-let por_margin_us = por_fall_us - settled * 1e6
+let last = length(time) - 1
 let ibias_dac_na = i(vdac)[last] * 1e9
 let i_supply_ua = -i(vsupply)[last] * 1e6
 let i_bias_ua = i(vbias)[last] * 1e6
-print por_fall_us por_margin_us ibias_dac_na i_supply_ua i_bias_ua
+print ibias_dac_na i_supply_ua i_bias_ua
 .endc
 
 .end

@@ -54,6 +54,22 @@ proc write_deck {name parameters control} {
     return $deck
 }
 
+# Copy signoff's ngspice init without its HSPICE mode, under which nearly every
+# point of these DC sweeps falls back to gmin stepping and runs four times slower.
+# The trip point is the same to four digits in both modes (tt, 27 C, 1.8 V).
+set init_folder [file join $folder spiceinit]
+file mkdir $init_folder
+set init_lines {"set num_threads=1"}
+if {[info exists env(SPICE_USERINIT_DIR)] && [file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
+    set handle [open [file join $env(SPICE_USERINIT_DIR) .spiceinit] r]
+    set init_lines [lsearch -all -inline -not [split [read $handle] \n] "*ngbehavior*"]
+    close $handle
+}
+set handle [open [file join $init_folder .spiceinit] w]
+puts $handle [join $init_lines \n]
+close $handle
+set env(SPICE_USERINIT_DIR) $init_folder
+
 # Run ngspice and return its standard output, kept apart from its notes
 proc simulate {deck} {
     set log [file rootname $deck].log

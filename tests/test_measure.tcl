@@ -106,13 +106,24 @@ close $handle
 fails "non-numeric field" {measure::read_table $path} "*non-numeric*"
 
 puts "settle.tcl"
-# Run the post script on a record that settles at a known time
-proc run_settle {name rows ramp_us} {
+# Run the post script on records with known answers
+proc write_por {folder release stop} {
+    set rows {}
+    for {set t 0.0} {$t <= $stop + 1e-15} {set t [expr {$t + 0.5e-6}]} {
+        set level [expr {$t < 10e-6 ? 1.8 * $t / 10e-6 : 1.8}]
+        set por [expr {$t < $release ? $level : 0.0}]
+        lappend rows [list $t $por $level]
+    }
+    write_table [file join $folder startup_por.txt] {time v(por) v(vdd)} $rows
+}
+proc run_settle {name rows ramp_us {release 60e-6} {final 10e-9}} {
     global root scratch env
     set folder [file join $scratch $name]
     file mkdir $folder
     if {$rows ne ""} {
-        write_table [file join $folder startup_currents.txt] {time i(vbias)} $rows
+        set scaled [lmap row $rows {list [lindex $row 0] [expr {[lindex $row 1] * $final}] -1.28e-6 4.8e-6 100e-9}]
+        write_table [file join $folder startup_currents.txt] {time i(vdac) i(vpixel) i(vpullup) i(vbuf)} $scaled
+        write_por $folder $release [lindex $rows end 0]
     }
     set env(SIGNOFF_DIR) $folder
     set env(SIGNOFF_RAMP_US) $ramp_us
@@ -126,17 +137,50 @@ proc figure {output name} {
     return nan
 }
 set early [exponential 0 10e-6 1.0 0.0 1100e-6 1e-6]
-lassign [run_settle early $early 1000] code output
+lassign [run_settle early $early 1000 1040e-6] code output
 near "slow ramp settled long before its end: settle_us" [figure $output settle_us] [expr {10 * log(50)}] 0.02
 report "slow ramp settled long before its end: after ramp is zero" \
     [expr {$code == 0 && [figure $output settle_after_ramp_us] == 0}] $output
+near "por released at 1040 us" [figure $output por_fall_us] 1040 0.01
+near "por margin from the settled time" [figure $output por_margin_us] [expr {1040 - 10 * log(50)}] 0.01
 set late [exponential [expr {1005e-6 - 10e-6 * log(50)}] 10e-6 1.0 0.0 1100e-6 0.2e-6]
-lassign [run_settle late $late 1000] code output
+lassign [run_settle late $late 1000 1040e-6] code output
 near "settled 5 us after the ramp end" [figure $output settle_after_ramp_us] 5.0 0.02
+set fast [exponential 0 4e-6 1.0 0.0 120e-6 0.1e-6]
+lassign [run_settle stuck $fast 10 60e-6 24e-6] code output
+report "bias settled at a wrong operating point fails" \
+    [expr {$code != 0 && [string match "*factor of 2*" $output]}] $output
+lassign [run_settle high_por $fast 10 200e-6] code output
+report "por that never falls fails" [expr {$code != 0 && [string match "*never falls*" $output]}] $output
 lassign [run_settle missing "" 10] code output
 report "missing record fails" [expr {$code != 0 && [string match "*no data file*" $output]}] $output
 lassign [run_settle badramp $early abc] code output
 report "garbled ramp fails" [expr {$code != 0}] $output
+
+puts "check_final"
+set table [dict create time {0 1} i(a) {0 1e-9} i(b) {0 -2e-6}]
+report "finals within a factor of 2 pass" \
+    [expr {![catch {measure::check_final {time i(a) i(b)} $table {i(a) 1.5e-9 i(b) 1.5e-6} 2.0}]}] ""
+fails "final twice too high fails" {measure::check_final {time i(a) i(b)} $table {i(a) 0.45e-9 i(b) 1.5e-6} 2.0} "*i(a) ends*"
+fails "final twice too low fails, either order" {measure::check_final {time i(b) i(a)} $table {i(a) 1e-9 i(b) 4.5e-6} 2.0} "*i(b) ends*"
+fails "column without a nominal" {measure::check_final {time i(a) i(c)} [dict set table i(c) {0 1}] {i(a) 1e-9} 2.0} "*no nominal*"
+
+puts "last_fall"
+near "last of two falls" [measure::last_fall {0 1 2 3 4 5} {0 1 0 1 1 0} 0.5] 4.5 0.001
+fails "signal high at the end" {measure::last_fall {0 1 2} {0 1 1} 0.5} "*never falls*"
+fails "signal never high" {measure::last_fall {0 1 2} {0 0.1 0} 0.5} "*never rises*"
+
+puts "read_pairs"
+set path [file join $scratch pairs.txt]
+set handle [open $path w]
+puts $handle "# comment\ni(a) 1e-9  # tail\ni(b) 2e-6"
+close $handle
+report "pairs with comments" [expr {[measure::read_pairs $path] eq {i(a) 1e-9 i(b) 2e-6}}] [measure::read_pairs $path]
+set handle [open $path w]
+puts $handle "i(a) lots"
+close $handle
+fails "garbled pair" {measure::read_pairs $path} "*not a name and a number*"
+fails "missing pairs file" {measure::read_pairs [file join $scratch none.txt]} "*no file*"
 
 puts "log_crossing"
 set xs {}

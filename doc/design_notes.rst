@@ -1,0 +1,76 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and corner that gave them.
+
+Bias generator and line receiver
+--------------------------------
+
+Start-up latch stuck at a few nA
+   The first start-up latched itself off because pbias coupled down during the supply ramp, and the core then sat near 1 nA, growing too slowly to settle. The leaker that drives the kick transistor now stays armed while ``por`` is high, so a stalled core is kicked again.
+
+Kick oscillation
+   The kill transistor was too weak against the leaker, so the kick oscillated and the currents came out 40% high. At ff_hot a kick left partly on also disturbed the core when ``por`` fell. A longer leaker stack and a kill transistor of W=20 fixed both.
+
+Wide devices do not scale in the binned models
+   A pfet of W=6 L=4 gave 1.5 times the current of a W=1 device instead of 6 times, so mirrors built from wide devices or ``nf`` came out 40% high. Every mirror is now built from repeated unit devices.
+
+Pclm failure at L=20
+   A pfet of W=0.42 L=20 stops the ss models with a negative Pclm. The leakers use L=15.
+
+Delay charger disturbing the core
+   A ``por`` delay charger hung from pbias moved the core current by 5% when its drain saturated, and one gated from ``vbp_pixel`` ran through its delay while ``vbp_pixel`` recovered. The delay now discharges a cap hung from vdd with a 10 nA nbias unit.
+
+Slow load nodes
+   ``vbp_pixel`` and the DAC reference node slewed down from vdd at their bias current alone. The DAC node carries about 320 um2 of gate on 10 nA, so settling took 29 to 31 us. Small pull-downs now hold those nodes low during the kick.
+
+``por`` released before the bias settles on a slow ramp
+   On a 1 ms ramp ``por`` fell at vdd of about 1 V, 360 us before the bias had settled by the 2% rule (the DAC current was at 40% of its final value at tt). A supply-level threshold alone cannot fix this, because the bias outputs move about 18% a volt with vdd and only settle within 0.14 V of the final supply. A supply slew detector now holds ``por`` while vdd is still rising, with a level detector as a guard. ``por`` now falls 105 to 119 us after the bias settles on a 1 ms ramp (``startup``, ramp_us = 1000, every corner). The cost is a longer ``por`` after a fast ramp, 65 to 84 us.
+
+Pull-up of the hold node three times too strong
+   A pfet of W=0.42 L=8 gave 31 nA instead of about 5 nA, because narrow devices are strong in the binned models, so the slew detector never held. The pull-ups are unit W=1 L=4 devices on ``vbp_pixel``.
+
+Hysteresis disturbing every bias output
+   Switching the drain of nbias sinks with ``por`` kicked nbias by about 1 mV at release, which pushed ``settle_us`` to 1045 us at tt. The hysteresis now switches the comparator's pull-down at its source.
+
+Trim DAC and threshold buffer
+-----------------------------
+
+Trapezoidal ringing on the ammeters
+   Integration ringing put spikes of 5 nA on the 0 V ammeters, which read as 7 LSB of DAC error and corrupted the end-of-run currents of the startup bench. The ``dac`` and ``startup`` benches use Gear integration.
+
+DAC unit 20% high
+   The output conductance of the NMOS divider in weak inversion adds about 9% at 0.85 V of extra drain voltage, even at L=10 to 20. The divider feeds 8 PMOS diode units instead of 7.
+
+Phase margin of 55.5 degrees with every pixel lit
+   The comparators add Miller load on vth when their outputs swing. The nulling resistor went from 1.0 to 1.5 Mohm, which gives 64 degrees with all 64 pixels at 10 nA.
+
+R-2R DAC ratio error
+   A PMOS R-2R ladder settles fast, but in these models each stage split 1.8 to 1.86 to 1 instead of 2, giving 3.9 to 4.3 LSB of ``dac_error``. It was reverted to the unit-mirror DAC.
+
+DAC too slow from a cold power-up
+   The unit-gate node drives 71 units of 20 um2 (about 12 pF while off) from about 156 pA, so it slews for milliseconds and its time constant is about 1 ms. In a power-up run at ss_cold the DAC gave 0.175 nA for 0.98 nA 10 us after ``por`` fell. The benches that start from an operating point never see it.
+
+Benches and measurements
+------------------------
+
+Latency rows not measured
+   The latency rows name ``pixel_array``, and signoff would not measure them while ``pixel_array`` was only included by the benches. It is now a listed cell of the configuration.
+
+Background lines counted as 0 when nothing could be read
+   With the hit lines missing from the saved vectors, the background count kept its initial 0 and printed a passing figure. Each line's peak is now preset below ground, unread lines are counted, and no figure is printed unless every line was read. The readout and latency measures work the same way (``tests/test_readout.tcl``, case missing lines).
+
+Trip sweep broken by interleaved notes
+   ngspice writes its notes to standard error, which broke the long lines of sweep data when both streams went to one log. The data now go to ``wrdata`` tables read by ``measure::read_table``.
+
+Trip bench at five CPU-minutes a run
+   Every point of the trim search and the photocurrent sweep used ``alterparam`` and ``reset`` and then a cold operating point. The trim code is now a voltage that a DC sweep steps through the 32 codes, and one light source is mirrored into every photodiode so one DC sweep moves all 64 photocurrents. signoff's init runs ngspice in its HSPICE mode, under which almost every sweep point fell back to gmin stepping (35 of 41 points, 76 s against 21 s). The trip decks run with the same init less that mode, which gives the same trip point to four digits at tt. A trip run now takes about 80 CPU-seconds.
+
+Comparator output is not full swing
+   The pixel's OTA output rises only to about 0.95 V, near its tail node, so a crossing of vdd/2 was never found at 1.98 V. Each pixel's trip point is now where its output crosses the middle of its own swing over the sweep, which must be at least vdd/4.
+
+Temperature set before a reset is lost
+   ``set temp`` given before ``reset`` was undone by the reset. The trim deck now puts ``.temp 27`` and ``.param vdd = 1.8`` after the corner header, which override it.
+
+Logic released from reset at 0.16 V supply
+   The first powerup bench released ``rst_n`` 1 us into the 10 us ramp, and the capture at 5 us, with vdd near 0.8 V, returned valid with wrong codes (ss_cold). The RTL's bridges switch at half the final supply, so they can't show logic below its operating range. ``rst_n`` is now released at the ramp end, as a supply supervisor would. The capture at 5 us stays in the bench.
