@@ -40,7 +40,7 @@ save pix_rst por vsupply#branch
 + col_hit0 col_hit1 col_hit2 col_hit3 col_hit4 col_hit5 col_hit6 col_hit7
 + row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid no_sun
 let stop_time = read_time + 0.2u
-tran 5n $&stop_time
+tran 20n $&stop_time
 .endc
 
 .include readout.sp

@@ -5,7 +5,6 @@
 .include ../analog/bias_generator.spice
 .include photodiode.sp
 
-.param vdd=1.8
 .param rsource=10k
 
 * supply
@@ -90,6 +89,8 @@ set vhalf = $&vhalf
 
 * sweep pd upwards, coarse then fine, trip where row_n falls through vdd/2
 * Keep the sweeps short, because every dc point is slow in the HSPICE-compatible mode.
+* The trip is taken on row_n, because the OTA output rises only to vth plus one
+* Vsg, barely above vdd/2 at ff and 70 C.
 let start = vth_op - 0.06
 let stop = vth_op + 0.06
 dc vsweep $&start $&stop 1m

@@ -41,7 +41,7 @@ rcapture capture_source capture 1k
 .control
 set num_threads=1
 save por pd_ref row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid
-tran 10n $&stop
+tran 50n $&stop
 
 let half = supply_voltage / 2
 let false_captures = 0

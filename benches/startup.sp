@@ -1,6 +1,9 @@
 * bias start-up testbench
 .include ../analog/bias_generator.spice
 .include ../analog/line_receiver.spice
+.include ../analog/trim_dac.spice
+.include ../analog/threshold_buffer.spice
+.include photodiode.sp
 
 * Ramp the supply
 vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})
@@ -105,29 +108,19 @@ xrx15 lines hit15 vbp_pullup vdd 0 line_receiver
 xrx16 lines hit16 vbp_pullup vdd 0 line_receiver
 vpullup lines 0 0
 
-* Load ibias_buf with the buffer's diode
-* The mirror copies have drain at vdd and stand for gate load alone.
-xbufdiode bufload bufload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbufgate1 vdd bufload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbufgate2 vdd bufload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbufgate3 vdd bufload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Load ibias_buf with the threshold buffer and its vth wire and pixel gates
+xbuffer pd_ref vth vth bufload vdd 0 threshold_buffer
 vbuf bufload ibias_buf 0
 cbufwire ibias_buf 0 20f
+cvthload vth 0 1p
 
-* Load ibias_dac with the DAC reference
-xdacdiode1 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdacdiode2 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdacdiode3 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdacdiode4 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdacdiode5 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdacdiode6 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdacdiode7 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdacdiode8 dacload dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdacgate1 vdd dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdacgate2 vdd dacload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdacgate3 vdd dacload vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* Load ibias_dac with the trim DAC at code 13, its replica and the tester
+xdac vdd 0 vdd vdd 0 0 por dacload pd_ref iref_test vdd 0 trim_dac
 vdac dacload ibias_dac 0
 cdacwire ibias_dac 0 20f
+xpdref pd_ref 0 photodiode iph0=0 iph1=0 tstep=1
+vtester tester 0 0.36
+rtester tester iref_test 10k
 
 * Load por with its wire
 cporwire por 0 20f

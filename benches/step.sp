@@ -38,7 +38,7 @@ set num_threads=1
 save row_hit0 row_hit1 row_hit2 row_hit3 row_hit4 row_hit5 row_hit6 row_hit7
 + col_hit0 col_hit1 col_hit2 col_hit3 col_hit4 col_hit5 col_hit6 col_hit7
 + row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid no_sun
-tran 5n $&watch_stop
+tran 20n $&watch_stop
 .endc
 
 .include readout.sp

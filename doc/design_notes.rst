@@ -51,6 +51,12 @@ R-2R DAC ratio error
 DAC too slow from a cold power-up
    The unit-gate node drives 71 units of 20 um2 (about 12 pF while off) from about 156 pA, so it slews for milliseconds and its time constant is about 1 ms. In a power-up run at ss_cold the DAC gave 0.175 nA for 0.98 nA 10 us after ``por`` fell. The benches that start from an operating point never see it.
 
+Centroid logic
+--------------
+
+False full-array spot at the end of the supply ramp
+   With the logic released from reset at the end of the 10 us ramp, the first capture returned codes 7 and 7 with ``valid`` high (``powerup``, ss_cold). The bias and with it the boost were not up yet, so pd_ref still sat below the anodes and every comparator fired. The boost alone can't cover this window, because it comes up with the same bias as the comparators. ``por`` now also holds the centroid logic clear, so a capture before the bias has settled reports neither ``valid`` nor ``no_sun``.
+
 Benches and measurements
 ------------------------
 

@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R1
      - Continuous mode at ss, 1.62 V, 0 C. The anodes sit at Voc(100 pA) = 0.375 V while pd_ref rises from 0 V on 1 nA for 45 to 72 us, so every comparator fires and a capture reports codes 7 and 7 with valid high.
      - Critical
-     - bias_generator gives ``por``, high until at least 2 us after the bias settles. trim_dac adds about 100 nA onto pd_ref while ``por`` or ``trim_test`` is high, so pd_ref starts above vth and relaxes down to it. An early capture then misses the spot.
+     - bias_generator gives ``por``, high until at least 2 us after the bias settles. trim_dac adds about 100 nA onto pd_ref while ``por`` or ``trim_test`` is high, so pd_ref starts above vth and relaxes down to it. ``por`` also holds the centroid logic clear, because the boost comes up with the same bias as the comparators. An early capture then misses the spot.
      - ``powerup`` bench, project row ``powerup`` (false captures 0) at ss_cold. The bench also prints the first exact capture time.
    * - R2
      - A weak-inversion beta multiplier settles 200 to 450 us before a 1 ms ramp ends, so a settle time counted from the ramp end is negative and fails a lone maximum.

@@ -4,6 +4,7 @@
 module centroid (
   input  logic       capture,
   input  logic       rst_n,
+  input  logic       por,
   input  logic [7:0] row_hit,
   input  logic [7:0] col_hit,
   output logic [3:0] row_code,
@@ -14,6 +15,11 @@ module centroid (
 
   logic [7:0] row_sample, col_sample;
   logic       captured;
+  logic       clear_n;
+
+  // Hold the logic clear while the bias powers up, because pd_ref is not
+  // valid yet and every comparator may fire
+  assign clear_n = rst_n && !por;
 
   // Return first plus last set index, in half lines
   function automatic logic [3:0] span_code(input logic [7:0] lines);
@@ -28,8 +34,8 @@ module centroid (
   endfunction
 
   // Sample the asynchronous lines on the rising edge
-  always_ff @(posedge capture or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge capture or negedge clear_n)
+    if (!clear_n) begin
       row_sample <= '0;
       col_sample <= '0;
       captured   <= 1'b0;
@@ -41,8 +47,8 @@ module centroid (
 
   // Encode on the falling edge; the high time of capture resolves metastability.
   // captured keeps a reset released while capture is high from loading a cleared sample.
-  always_ff @(negedge capture or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge capture or negedge clear_n)
+    if (!clear_n) begin
       row_code <= '0;
       col_code <= '0;
       valid    <= 1'b0;

@@ -3,13 +3,14 @@
 
 // Pack the ports into one input and one output vector, most significant bit first in the netlist
 module centroid_cosim (
-  input  logic [17:0] in,
+  input  logic [18:0] in,
   output logic [9:0]  out
 );
 
   centroid core (
-    .capture (in[17]),
-    .rst_n   (in[16]),
+    .capture (in[18]),
+    .rst_n   (in[17]),
+    .por     (in[16]),
     .row_hit (in[15:8]),
     .col_hit (in[7:0]),
     .row_code(out[9:6]),
