@@ -26,15 +26,15 @@ Xbuffer_diode buffer_mirror buffer_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=
 Xbuffer_load unit_gate buffer_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * invert por
-* Pull por_b up with a small current into a capacitor, so it rises over a
-* few microseconds. The feed switch then lets its drain climb slowly, where
-* a fast edge couples a 1 mV step through the feed's gate overlap onto
-* ibias_dac and kicks the bias generator's sink at por release.
-* The source hangs on unit_gate rather than ibias_dac and nothing in it
-* swings fast.
-Xpor_pull por_b unit_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 20 nA
+* Pull por_b up with a small current into a capacitor, so it rises over
+* about 3 us. The feed switch then lets its drain climb slowly. A fast edge
+* couples a 1 mV step through the feed's gate overlap onto ibias_dac and
+* kicks the bias generator's sink at por release.
+* The pull-up's gate is on unit_gate rather than ibias_dac, and no node of
+* this inverter swings fast.
+Xpor_pull por_b unit_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 30 nA
 Xpor_inv_n por_b por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; narrow, to keep por's feedthrough small
-Xpor_slow por_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xpor_slow por_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF swamps the feedthrough
 
 * Steer every cell with PMOS switches whose well is the cell node. The on
 * switch has its gate at vss and runs saturated, so it cascodes the cell.
@@ -225,7 +225,7 @@ Xout_iref iref_test test_b out out sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 
 
 * enable boost while por or trim_test is high
 * Ramp boost_b the same way as por_b.
-Xboost_pull boost_b unit_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 20 nA
+Xboost_pull boost_b unit_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 30 nA
 Xboost_na boost_b por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xboost_nb boost_b trim_test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xboost_slow boost_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -87,28 +87,19 @@ let boost_na = $boost * 1e9
 print dac_error_lsb i_unit_pa i_code0_na i_code31_na
 print iref_test_code0_na iref_test_code31_na boost_na
 
-* power-up at code 31
-* The static code 31 current is the final value. A run whose por never
-* falls reports the whole run as its settling time.
+* power-up at code 31, for the settling script
+echo "i_code31 $code31" > dac_static.txt
 alterparam trim_code = 31
 alterparam test_level = 0
 alterparam ramp = 1
 reset
 tran 20n 130u
-let final = $code31
 let last = length(time) - 1
-let por_fall = vecmax(time * (v(por) gt v(vdd) / 2))
-let outside = abs(vpd_meter#branch / final - 1) gt 0.02
-let settled = vecmax(time * outside)
-let dac_settle_after_por_us = (settled - por_fall) * 1e6
-if dac_settle_after_por_us lt 0
-  let dac_settle_after_por_us = 0
-end
-if v(por)[last] gt v(vdd)[last] / 2
-  let dac_settle_after_por_us = time[last] * 1e6
-end
-let por_fall_us = por_fall * 1e6
 let i_powerup_end_na = vpd_meter#branch[last] * 1e9
-print por_fall_us dac_settle_after_por_us i_powerup_end_na
+print i_powerup_end_na
+let i(vpd_meter) = vpd_meter#branch
+set wr_singlescale
+set wr_vecnames
+wrdata dac_powerup.txt i(vpd_meter) v(por) v(vdd)
 .endc
 .end

@@ -42,13 +42,16 @@ proc measure::read_table {path} {
     return [list $names $table]
 }
 
-# Return the time after which a waveform stays within tolerance of its last value
-proc measure::settle_time {times values tolerance} {
+# Return the time after which a waveform stays within tolerance of its final
+# value, which is its last point unless given
+proc measure::settle_time {times values tolerance {final ""}} {
     set count [llength $times]
     if {$count < 2 || $count != [llength $values]} {
         error "measure: settle_time needs equal time and value lists of two or more points"
     }
-    set final [lindex $values end]
+    if {$final eq ""} {
+        set final [lindex $values end]
+    }
     set band [expr {abs($final) * $tolerance}]
     if {$band <= 0.0} {
         error "measure: final value $final leaves no tolerance band"
@@ -60,6 +63,9 @@ proc measure::settle_time {times values tolerance} {
     }
     if {$index < 0} {
         return [lindex $times 0]
+    }
+    if {$index == $count - 1} {
+        error [format "measure: the waveform ends at %.4g, outside %g of %.4g" [lindex $values end] $tolerance $final]
     }
 
     # Interpolate to the band edge between the last point outside and the first inside

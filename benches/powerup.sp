@@ -90,7 +90,7 @@ end
 
 * por release, for the datasheet
 let por_fall_us = -1
-meas tran por_fall_us when v(por)=$&half fall=1
+meas tran por_fall_us when v(por)=$&half fall=last
 let por_fall_us = por_fall_us * 1e6
 
 if unread gt 0

@@ -3,6 +3,21 @@ Design notes
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and corner that gave them.
 
+Pixel
+-----
+
+Offset too close to its target
+   With 4 um2 input and mirror devices and pull-downs of L=0.5 the offset sigma was 5.38, 5.46 and 5.81 mV at tt, ss_cold and ff_hot (``offset``, 30 seeds), near the 6 mV target. The pair and mirror went to 6 um2, which gives 4.70, 4.80 and 4.52 mV and costs about 0.1 us of comparator delay.
+
+Pull-downs loading the OTA output
+   Pull-downs of L=0.5 slowed the OTA output by about 0.1 us. They are L=0.15 now, and seven idle ones leak 89 pA at ff and 70 C, far below the 0.3 uA pull-up.
+
+Trip point taken at the OTA output
+   The OTA output rises only to about 1.04 V at ff_hot, barely above vdd/2, so an offset taken where it crosses vdd/2 showed 32 mV of systematic offset. The ``offset`` bench takes the trip where row_n falls through vdd/2, which gives 1 to 2 mV.
+
+Offset sweep slow in signoff's HSPICE mode
+   Each DC point ran about 18 times slower under signoff's init, so a sample took 64 s. The bench finds vth with an operating point and then sweeps pd over 60 mV in 1 mV steps and 2 mV in 0.05 mV steps, about 12 s a sample.
+
 Bias generator and line receiver
 --------------------------------
 
@@ -49,7 +64,22 @@ R-2R DAC ratio error
    A PMOS R-2R ladder settles fast, but in these models each stage split 1.8 to 1.86 to 1 instead of 2, giving 3.9 to 4.3 LSB of ``dac_error``. It was reverted to the unit-mirror DAC.
 
 DAC too slow from a cold power-up
-   The unit-gate node drives 71 units of 20 um2 (about 12 pF while off) from about 156 pA, so it slews for milliseconds and its time constant is about 1 ms. In a power-up run at ss_cold the DAC gave 0.175 nA for 0.98 nA 10 us after ``por`` fell. The benches that start from an operating point never see it.
+   The unit-gate node drove 71 units of 20 um2 (about 12 pF while off) from about 156 pA, so it slewed for milliseconds with a time constant near 1 ms. In a power-up run at ss_cold the DAC gave 0.175 nA for 0.98 nA 10 us after ``por`` fell. The benches that start from an operating point never saw it. The units now run at the reference density of 1.25 nA, a follower drives their gate bus from the reference diode, and the summed current is divided by 62 after steering. The DAC current is within 2% 4.8 to 6.7 us after ``por`` falls (``dac``, every corner). The follower's offset, about 5 mV, is global and the trim takes it out, but it drifts about 3 mV to either end of the temperature range. The block now draws about 0.25 uA against the plan's 0.1 uA.
+
+Replica loop oscillating
+   The first cold-start fix used replica units whose drain drove a follower on the unit gate. The drain swung to the rails and could only return on 156 pA, so the loop relaxed and oscillated. It was replaced by the follower above.
+
+Boost switching kicking ibias_dac
+   The W=60 L=2 boost switching off pushed ibias_dac up by about 8 mV, 25% of the current, for over 10 us. Short W=4 L=0.5 devices on ibias_dac fixed most of it. With the real DAC as the startup bench's load, ``por`` release still kicked the 10 nA reference current 13% for about 30 ns, because the fast edge jumped the drains of the feed and boost mirrors by 0.88 V through their gate overlap. The bias then counted as settled only at ``por`` release, and ``startup`` read 74.9 us at tt. A 200 fF decoupling cap on ibias_dac did nothing, because the ammeter sees the bias-side charging current. The por-gated pull-ups became 30 nA current sources with 50 fF ramp caps, so those nodes rise over about 3 us. ``startup`` now reads 13.4 us at every corner, and the remaining 1.7% step at ff_hot comes from the bias generator's own ``por`` edge.
+
+Uncascoded divider copy
+   The 1:62 divider's copy sat 0.7 V above its diodes, giving 0.95 LSB of ``dac_error``. Cascodes on both sides bring it to 0.35 LSB.
+
+Follower tail in triode
+   With a regular-threshold input pair the short follower tail left saturation, its gm collapsed and the bus took about 15 us. The pair is low-threshold now. A long W=120 tail slowed ibias_dac itself, so the tail is W=8 L=0.5.
+
+Sum node slewing after the kick
+   The divider and output mirror slewed for about 15 us on the DAC current after the bias kick. A feed of about 100 nA onto the sum node while ``por`` is high fixed it.
 
 Centroid logic
 --------------

@@ -3,21 +3,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
 
-set passed 0
-set failed 0
+source [file join $root tests report.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gaspix_test_measure_[pid]]
 file mkdir $scratch
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
 
 # Expect a value within a relative tolerance
 proc near {name got expected tolerance} {
@@ -73,6 +61,12 @@ near "flat record is settled at its start" \
     [measure::settle_time {0 1e-6 2e-6} {1.0 1.0 1.0} 0.02] 1e-9 1.0
 fails "final value of zero" {measure::settle_time {0 1 2} {1 0.5 0} 0.02} "*no tolerance band*"
 fails "single point" {measure::settle_time {0} {1} 0.02} "*two or more*"
+
+set offset [exponential 0 10e-6 0.95 0.0 200e-6 0.05e-6]
+near "explicit final within the band" \
+    [measure::settle_time [column $offset 0] [column $offset 1] 0.1 1.0] [expr {10e-6 * log(0.95 / 0.05)}] 0.01
+fails "waveform ending outside the band of an explicit final" \
+    {measure::settle_time [column $offset 0] [column $offset 1] 0.02 1.0} "*ends at*"
 
 puts "settle_all"
 set fast [exponential 0 5e-6 1.0 0.0 200e-6 0.1e-6]
@@ -157,6 +151,41 @@ report "missing record fails" [expr {$code != 0 && [string match "*no data file*
 lassign [run_settle badramp $early abc] code output
 report "garbled ramp fails" [expr {$code != 0}] $output
 
+puts "dac_settle.tcl"
+# Run the DAC post script on a record with a known answer
+proc run_dac_settle {name release start final static} {
+    global root scratch env
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set rows {}
+    for {set t 0.0} {$t <= 130e-6} {set t [expr {$t + 0.1e-6}]} {
+        set level [expr {$t < 10e-6 ? 1.8 * $t / 10e-6 : 1.8}]
+        set por [expr {$t < $release ? $level : 0.0}]
+        set current [expr {$t < $start ? 0.0 : $final * (1 - exp(-($t - $start) / 1e-6))}]
+        lappend rows [list $t $current $por $level]
+    }
+    write_table [file join $folder dac_powerup.txt] {time i(vpd_meter) v(por) v(vdd)} $rows
+    if {$static ne ""} {
+        set handle [open [file join $folder dac_static.txt] w]
+        puts $handle "i_code31 $static"
+        close $handle
+    }
+    set env(SIGNOFF_DIR) $folder
+    set code [catch {exec tclsh [file join $root benches dac_settle.tcl] 2>@1} output]
+    return [list $code $output]
+}
+lassign [run_dac_settle dac_good 75e-6 75e-6 1.4e-9 1.4e-9] code output
+near "DAC settles 3.9 us after por" [figure $output dac_settle_after_por_us] [expr {log(50)}] 0.02
+near "por released at 75 us" [figure $output por_fall_us] 75 0.01
+lassign [run_dac_settle dac_early 75e-6 20e-6 1.4e-9 1.4e-9] code output
+report "DAC settled before por reads zero" [expr {$code == 0 && [figure $output dac_settle_after_por_us] == 0}] $output
+lassign [run_dac_settle dac_wrong 75e-6 75e-6 1.2e-9 1.4e-9] code output
+report "DAC ending away from its static current fails" [expr {$code != 0 && [string match "*ends at*" $output]}] $output
+lassign [run_dac_settle dac_por_high 200e-6 75e-6 1.4e-9 1.4e-9] code output
+report "por that never falls fails" [expr {$code != 0 && [string match "*never falls*" $output]}] $output
+lassign [run_dac_settle dac_no_static 75e-6 75e-6 1.4e-9 ""] code output
+report "missing static current fails" [expr {$code != 0 && [string match "*no file*" $output]}] $output
+
 puts "check_final"
 set table [dict create time {0 1} i(a) {0 1e-9} i(b) {0 -2e-6}]
 report "finals within a factor of 2 pass" \
@@ -223,5 +252,4 @@ fails "no currents" {measure::nearest_code {} 1e-9} "*no trim currents*"
 fails "negative current" {measure::nearest_code {1e-9 -1e-9} 1e-9} "*code 1*"
 
 file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -3,19 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gaspix_test_readout_[pid]]
 file mkdir $scratch
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join $root tests report.tcl]
 
 # Copy the bench includes, with the project root filled in as signoff does
 foreach path [concat [glob [file join $root benches *.sp]] [file join $root tests cases lines_fixture.sp]] {
@@ -27,9 +15,8 @@ foreach path [concat [glob [file join $root benches *.sp]] [file join $root test
     close $handle
 }
 if {![file exists [file join $root build rtl centroid.vvp]]} {
-    puts "FAIL setup: build/rtl/centroid.vvp is missing, run make first"
-    puts "0 passed, 1 failed"
-    exit 1
+    report setup 0 "build/rtl/centroid.vvp is missing, run make first"
+    finish
 }
 
 # Run one deck and collect its figures
@@ -106,5 +93,4 @@ foreach key {code_error background_lines latency_us} {
 }
 
 file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
