@@ -49,7 +49,7 @@ generated:
 # Run the project's own tests
 tests: all generated build/rtl/centroid_tb.vvp
 	vvp -n build/rtl/centroid_tb.vvp | tee build/rtl/centroid_tb.log
-	@tail -1 build/rtl/centroid_tb.log | grep -q ' 0 failed' || { echo "tests: centroid testbench failed"; exit 1; }
+	@grep -qx '[0-9]* passed, 0 failed' build/rtl/centroid_tb.log || { echo "tests: centroid testbench failed"; exit 1; }
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_readout.tcl
 

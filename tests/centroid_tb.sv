@@ -100,7 +100,7 @@ module centroid_tb;
     check("capture after por", 6, 8, 1, 0);
 
     $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+    $finish(0);
   end
 
 endmodule
