@@ -152,8 +152,9 @@ proc measure::swing_crossing {xs ys min_swing} {
     return [log_crossing $xs $ys [expr {($low + $high) / 2.0}] rise]
 }
 
-# Check that every column but the first ends within a factor of its nominal magnitude
-proc measure::check_final {names table nominal factor} {
+# List the columns but the first that end outside a factor of their nominal magnitude
+proc measure::off_nominal {names table nominal factor} {
+    set problems {}
     foreach name [lrange $names 1 end] {
         if {![dict exists $nominal $name]} {
             error "measure: no nominal value for $name"
@@ -161,9 +162,10 @@ proc measure::check_final {names table nominal factor} {
         set expected [dict get $nominal $name]
         set final [expr {abs([lindex [dict get $table $name] end])}]
         if {$final < $expected / $factor || $final > $expected * $factor} {
-            error [format "measure: %s ends at %.4g, not within a factor of %g of %.4g" $name $final $factor $expected]
+            lappend problems [format "%s ends at %.4g, not within a factor of %g of %.4g" $name $final $factor $expected]
         }
     }
+    return $problems
 }
 
 # Return the time of the last fall through level; the waveform must end below it

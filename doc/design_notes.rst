@@ -90,6 +90,9 @@ False full-array spot at the end of the supply ramp
 Benches and measurements
 ------------------------
 
+A wrong operating point counted as settled
+   With the start-up transistor's gate wired to vss (the planted ``dead_startup`` fault), the bias came up in a wrong state, with 153 uA in the pixel tails for 1.28 uA, and that state settled too, so ``startup`` passed. The settle measure now checks every final current against its design value in ``benches/startup_nominal.txt``. A current that ends more than a factor of 2 away counts as never settled, and the settle time is then the whole record. A first version refused to print any figure instead, which signoff counts as a run with no value rather than a failed row.
+
 Latency rows not measured
    The latency rows name ``pixel_array``, and signoff would not measure them while ``pixel_array`` was only included by the benches. It is now a listed cell of the configuration.
 

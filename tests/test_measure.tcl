@@ -142,10 +142,12 @@ lassign [run_settle late $late 1000 1040e-6] code output
 near "settled 5 us after the ramp end" [figure $output settle_after_ramp_us] 5.0 0.02
 set fast [exponential 0 4e-6 1.0 0.0 120e-6 0.1e-6]
 lassign [run_settle stuck $fast 10 60e-6 24e-6] code output
-report "bias settled at a wrong operating point fails" \
-    [expr {$code != 0 && [string match "*factor of 2*" $output]}] $output
+report "bias at a wrong operating point reads as never settled" \
+    [expr {$code == 0 && [figure $output settle_us] == 120 && [string match "*never reached*" $output]}] $output
 lassign [run_settle high_por $fast 10 200e-6] code output
-report "por that never falls fails" [expr {$code != 0 && [string match "*never falls*" $output]}] $output
+report "por that never falls prints no por figures" \
+    [expr {$code == 0 && [figure $output por_margin_us] eq "nan" && [string match "*never falls*" $output]
+           && [figure $output settle_us] < 20}] $output
 lassign [run_settle missing "" 10] code output
 report "missing record fails" [expr {$code != 0 && [string match "*no data file*" $output]}] $output
 lassign [run_settle badramp $early abc] code output
@@ -186,13 +188,15 @@ report "por that never falls fails" [expr {$code != 0 && [string match "*never f
 lassign [run_dac_settle dac_no_static 75e-6 75e-6 1.4e-9 ""] code output
 report "missing static current fails" [expr {$code != 0 && [string match "*no file*" $output]}] $output
 
-puts "check_final"
+puts "off_nominal"
 set table [dict create time {0 1} i(a) {0 1e-9} i(b) {0 -2e-6}]
-report "finals within a factor of 2 pass" \
-    [expr {![catch {measure::check_final {time i(a) i(b)} $table {i(a) 1.5e-9 i(b) 1.5e-6} 2.0}]}] ""
-fails "final twice too high fails" {measure::check_final {time i(a) i(b)} $table {i(a) 0.45e-9 i(b) 1.5e-6} 2.0} "*i(a) ends*"
-fails "final twice too low fails, either order" {measure::check_final {time i(b) i(a)} $table {i(a) 1e-9 i(b) 4.5e-6} 2.0} "*i(b) ends*"
-fails "column without a nominal" {measure::check_final {time i(a) i(c)} [dict set table i(c) {0 1}] {i(a) 1e-9} 2.0} "*no nominal*"
+set problems [measure::off_nominal {time i(a) i(b)} $table {i(a) 1.5e-9 i(b) 1.5e-6} 2.0]
+report "finals within a factor of 2 give no problem" [expr {[llength $problems] == 0}] $problems
+set problems [measure::off_nominal {time i(a) i(b)} $table {i(a) 0.45e-9 i(b) 1.5e-6} 2.0]
+report "final twice too high is listed" [expr {[llength $problems] == 1 && [string match "i(a) ends*" [lindex $problems 0]]}] $problems
+set problems [measure::off_nominal {time i(b) i(a)} $table {i(a) 1e-9 i(b) 4.5e-6} 2.0]
+report "final twice too low is listed, either order" [expr {[llength $problems] == 1 && [string match "i(b) ends*" [lindex $problems 0]]}] $problems
+fails "column without a nominal" {measure::off_nominal {time i(a) i(c)} [dict set table i(c) {0 1}] {i(a) 1e-9} 2.0} "*no nominal*"
 
 puts "last_fall"
 near "last of two falls" [measure::last_fall {0 1 2 3 4 5} {0 1 0 1 1 0} 0.5] 4.5 0.001
