@@ -76,4 +76,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - About 150 runs, 33 of them whole-macro transients, in 200 core-minutes.
      - Minor
      - Rows with the same bench and conditions share runs, and one whole-macro transient must stay under 4 core-minutes.
-     - One step run at ss_cold is timed before the first whole run, and the whole sign-off time is recorded in the README.
+     - One step run at ss_cold took 98 CPU-seconds before the first whole run (``signoff sim signoff/gaspix.toml step --corner ss_cold --at spot=5``, 5 ns print step), and the longest whole-macro transient, powerup at ss_cold, takes 103 CPU-seconds. The whole sign-off time is recorded in the README.
