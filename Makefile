@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPOT ?= 5
 CORNER ?= tt
 
-.PHONY: all netlist rtl generated check tests signoff frame clean
+.PHONY: all netlist rtl generated check tests signoff frame integration clean
 
 all: netlist rtl
 
@@ -69,6 +69,16 @@ check: tests signoff
 # Whole macro at one corner with one spot
 frame: all
 	signoff sim signoff/gaspix.toml frame --corner $(CORNER) --at spot=$(SPOT)
+
+# Frames at 2, 3 and 5 nA at every corner, recorded in doc/integration_threshold.rst
+integration: all
+	@mkdir -p build/integration
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/gaspix.toml frame --corner $$corner --at lit=2e-9,3e-9,5e-9 --out build/integration/$$corner \
+	    | tee build/integration/$$corner.log; \
+	done
+	tclsh tools/integration_table.tcl "\`make integration\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')" \
+	  build/integration/tt.log build/integration/ss_cold.log build/integration/ff_hot.log
 
 clean:
 	rm -rf build

@@ -13,7 +13,8 @@ GASPIX frame: reset release with the spot lit, codes after capture
 .param spot = 5
 .param trim_code = 13
 .param trim_test_level = 0
-.param lit0 = 10n lit1 = 10n dark0 = 100p dark1 = 100p tstep = 1
+.param lit = 10n
+.param lit0 = {lit} lit1 = {lit} dark0 = 100p dark1 = 100p tstep = 1
 .param t_release = 1u
 .param t_capture = {t_release + 13.5u}
 .param t_read = {t_release + 14.5u}
