@@ -77,7 +77,7 @@ integration: all
 	  signoff sim signoff/gaspix.toml frame --corner $$corner --at lit=2e-9,3e-9,5e-9 --out build/integration/$$corner \
 	    | tee build/integration/$$corner.log; \
 	done
-	tclsh tools/integration_table.tcl "\`make integration\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')" \
+	tclsh tools/integration_table.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')" \
 	  build/integration/tt.log build/integration/ss_cold.log build/integration/ff_hot.log
 
 clean:

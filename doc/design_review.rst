@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - In integration mode a 2 nA pixel has not reached vth by a capture 14 us after reset, so the effective threshold is 2.2 to 3.6 nA.
      - Major, no row fails
      - The datasheet states that the trimmed threshold holds in continuous mode and gives the integration-mode threshold.
-     - Frames at 2, 3 and 5 nA at each corner as a recorded make target. Not built yet; listed in ``signoff/pending``.
+     - ``make integration`` runs frames at 2, 3 and 5 nA at each corner and records them in ``doc/integration_threshold.rst``. Spots at 5 nA are found at every corner, at 3 nA only at ff_hot, and at 2 nA nowhere. The datasheet that will state the threshold is listed in ``signoff/pending``.
    * - R9
      - A missing via on one pixel's row pull-down leaves every row met, because its neighbours still pull that row.
      - Major

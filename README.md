@@ -46,7 +46,7 @@ Because the replica follows the same diode law as every pixel, a pixel trips whe
 | valid, no_sun | output | a spot was found, or no line was active, at the last capture |
 | por | output | power-on reset, high until the bias has settled, which also holds the centroid logic clear |
 
-The trimmed threshold holds in continuous mode, where `pix_rst` stays low and every anode settles at its own Voc. In integration mode a pixel fires only if it reaches vth before capture, so its effective threshold is about C x vth / t.
+The trimmed threshold holds in continuous mode, where `pix_rst` stays low and every anode settles at its own Voc. In integration mode a pixel fires only if it reaches vth before capture, so its effective threshold is about C x vth / t. The frames in `doc/integration_threshold.rst` find a spot at 5 nA at every corner and at 3 nA only when hot.
 
 ## Results
 
@@ -105,6 +105,7 @@ Build everything from source, run the project's tests and run `signoff run` on e
 | `make generated` | reruns the generators and checks that the committed files equal their output |
 | `make tests` | centroid testbench in Icarus, measurement tests and bench readout tests |
 | `make signoff` | `signoff run` on every configuration, which fails unless the last line is PASS or OPEN |
+| `make integration` | frames at 2, 3 and 5 nA at every corner, recorded in `doc/integration_threshold.rst` (about 6 CPU-minutes) |
 
 ## Verification
 
