@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPOT ?= 5
 CORNER ?= tt
 
-.PHONY: all netlist rtl generated check tests signoff frame integration clean
+.PHONY: all netlist rtl generated check tests signoff frame integration trip-seeds clean
 
 all: netlist rtl
 
@@ -79,6 +79,10 @@ integration: all
 	done
 	tclsh tools/integration_table.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')" \
 	  build/integration/tt.log build/integration/ss_cold.log build/integration/ff_hot.log
+
+# Trip bench over 30 mismatch seeds at the cold and hot ends, recorded in doc/trip_seeds.rst
+trip-seeds: all
+	tclsh tools/trip_seeds.tcl 30 $$(nproc)
 
 clean:
 	rm -rf build
