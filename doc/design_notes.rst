@@ -87,6 +87,9 @@ Centroid logic
 False full-array spot at the end of the supply ramp
    With the logic released from reset at the end of the 10 us ramp, the first capture returned codes 7 and 7 with ``valid`` high (``powerup``, ss_cold). The bias and with it the boost were not up yet, so pd_ref still sat below the anodes and every comparator fired. The boost alone can't cover this window, because it comes up with the same bias as the comparators. ``por`` now also holds the centroid logic clear, so a capture before the bias has settled reports neither ``valid`` nor ``no_sun``.
 
+Trim range used up under mismatch
+   Over 30 mismatch seeds the trim search chose codes 2 to 31 at ss_cold and 0 to 24 at ff_hot (``make trip-seeds``), so a few parts sit at the end of the trim range, although every array-mean trip point stays inside 0.8 to 1.35 nA. The units run in weak inversion, where a gate offset of 3 mV moves the current by about 9%. The DAC's follower pair (20 um2), divider copy (8 um2) and output mirror (4 um2) set its global gain and need more area. This is open.
+
 Benches and measurements
 ------------------------
 

@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The trim measures current at ``iref_test`` and never sees the buffer's offset, which moves vth for all 64 pixels. With 10 um2 devices a 3-sigma part trips at 0.50 nA at ss, 0 C and 1.84 nA at ff, 70 C.
      - Major
      - The buffer's input pair and first-stage mirror take at least 100 um2 a device. The trip budget carries a 3-sigma global term and a 3 mV systematic offset.
-     - A 30-seed trip sweep at ss_cold and ff_hot as a recorded make target. Not built yet; listed in ``signoff/pending``.
+     - ``make trip-seeds`` runs the trip bench over 30 mismatch seeds at ss_cold, 0 C, 1.62 V and ff_hot, 70 C, 1.98 V and records ``doc/trip_seeds.rst``. The mean less 3 sigma is 0.77 nA and the mean plus 3 sigma is 1.41 nA. The trim codes reach both ends of their range in that sweep, which is listed in ``signoff/pending``.
    * - R6
      - Minimum-length PMOS bit switches at ff, 70 C leak about 400 pA, so the DAC gives 1.54 nA for 1.13 nA.
      - Major
