@@ -116,3 +116,12 @@ Temperature set before a reset is lost
 
 Logic released from reset at 0.16 V supply
    The first powerup bench released ``rst_n`` 1 us into the 10 us ramp, and the capture at 5 us, with vdd near 0.8 V, returned valid with wrong codes (ss_cold). The RTL's bridges switch at half the final supply, so they can't show logic below its operating range. ``rst_n`` is now released at the ramp end, as a supply supervisor would. The capture at 5 us stays in the bench.
+
+Frame run voided when no spot line asserts
+   At 2 nA no spot line asserts before the end of the frame, so the latency measure found nothing and signoff voided the whole run, codes included (``make integration``, tt). The frame bench lists ``t_line`` in ``may_fail``. Such a line keeps its preset of 1 s and reads as a huge latency, while the codes still report the miss.
+
+Whole-macro transients slowed by the print step
+   ngspice caps its internal step at the print step when no maximum is given, so the 5 ns step of frame and step and the 10 ns step of powerup forced thousands of points. Powerup at ss_cold took 243 CPU-seconds, over the 4 core-minute budget. Print steps of 20 ns (frame, step) and 50 ns (powerup) bring frame at tt from 42 to 28 CPU-seconds and powerup at ss_cold to 103. Latency moved by 0.1% and the powerup captures did not change.
+
+Centroid testbench judged by its last line
+   The first CI run failed because the Makefile read the testbench's last line, which is the simulator's ``$finish`` note, not the count. The Makefile now looks for the ``N passed, 0 failed`` line.
