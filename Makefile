@@ -38,11 +38,11 @@ build/rtl/centroid_tb.vvp: rtl/centroid.sv tests/centroid_tb.sv
 # Regenerate the generated sources and compare them with the committed ones
 generated:
 	@mkdir -p build/generated
-	@for file in analog/pixel_array.spice benches/spots.sp benches/light.sp xschem/gaspix.sch xschem/pixel_array.sym; do cp $$file build/generated/; done
+	@for file in analog/pixel_array.spice benches/spots.sp benches/light.sp benches/select.sp xschem/gaspix.sch xschem/pixel_array.sym; do cp $$file build/generated/; done
 	tclsh tools/pixel_array.tcl
 	tclsh tools/spots.tcl
 	tclsh tools/xschem_top.tcl
-	@status=0; for file in analog/pixel_array.spice benches/spots.sp benches/light.sp xschem/gaspix.sch xschem/pixel_array.sym; do \
+	@status=0; for file in analog/pixel_array.spice benches/spots.sp benches/light.sp benches/select.sp xschem/gaspix.sch xschem/pixel_array.sym; do \
 	  cmp -s $$file build/generated/$$(basename $$file) || { echo "generated: $$file differs from its generator's output"; status=1; }; \
 	done; exit $$status
 
@@ -52,6 +52,7 @@ tests: all generated build/rtl/centroid_tb.vvp
 	@grep -qx '[0-9]* passed, 0 failed' build/rtl/centroid_tb.log || { echo "tests: centroid testbench failed"; exit 1; }
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_readout.tcl
+	tclsh tests/test_map.tcl
 
 # Run the sign-off on every configuration
 signoff: all

@@ -19,9 +19,15 @@ Xmirror_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=
 Xmirror_out stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 100 um2 for offset
 
 * second stage
-Xdriver out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 times the mirror W/L for 4 times its current
-Xload_a out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two diode copies, 200 nA
+* 400 nA puts the output pole above the Miller load of a fully lit array.
+* Build it from repeated units, so the driver stays 8 times the mirror's W/L
+* for 8 times its current in the binned models.
+Xdriver_a out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdriver_b out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xload_a out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four diode copies
 Xload_b out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_c out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_d out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Miller compensation
 * Rz is several times 1/gm2, which puts the zero near 250 kHz and buys

@@ -125,6 +125,11 @@ xpd63 pd63 0 photodiode iph0={iph_pixel} iph1={iph_pixel}
 .control
 set num_threads=1
 save vth fb
+
+* Run the array at threshold, then lit, where the switching comparators load vth hardest
+foreach iph 1n 10n
+alterparam iph_pixel = $iph
+reset
 ac dec 20 0.1 1g
 
 * loop gain and its phase, referred to the first point
@@ -155,6 +160,8 @@ while k < points - 1
   let k = k + 1
 end
 let dc_gain_db = loop_db[0]
+echo "array photocurrent $iph"
 print ugf_khz phase_margin_deg dc_gain_db
+end
 .endc
 .end

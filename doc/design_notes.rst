@@ -60,6 +60,9 @@ DAC unit 20% high
 Phase margin of 55.5 degrees with every pixel lit
    The comparators add Miller load on vth when their outputs swing. The nulling resistor went from 1.0 to 1.5 Mohm, which gives 64 degrees with all 64 pixels at 10 nA.
 
+Phase margin of 55.7 degrees with the lit array at the low supply
+   The buffer bench held every pixel at 1 nA, where the margin was 66 to 68 degrees. With every pixel at 10 nA the switching comparators add Miller load on vth, and at ff, 70 C and 1.62 V the margin fell to 55.7 degrees (65.9 at threshold). A 0.65 pF compensation cap gave 65.3 degrees but cut the unity-gain frequency to 107 kHz. The second stage now runs at 400 nA from two driver units and four load units, which moves its output pole up and gives 67.6 degrees lit and 73.6 at threshold at 147 kHz for 0.36 uW more (``buffer``, ff_hot at vdd = 1.62). The bench now prints the margin at both loads, and the project row ``phase_margin_low_supply`` holds 60 degrees there. Over tt, ss_cold and ff_hot the lit margin is 69.1 to 71.3 degrees.
+
 R-2R DAC ratio error
    A PMOS R-2R ladder settles fast, but in these models each stage split 1.8 to 1.86 to 1 instead of 2, giving 3.9 to 4.3 LSB of ``dac_error``. It was reverted to the unit-mirror DAC.
 
