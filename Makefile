@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPOT ?= 5
 CORNER ?= tt
 
-.PHONY: all netlist rtl generated check tests signoff frame integration trip-seeds clean
+.PHONY: all netlist rtl generated check tests signoff frame integration trip-seeds frame-seeds crossings clean
 
 all: netlist rtl
 
@@ -84,6 +84,14 @@ integration: all
 # Trip bench over 30 mismatch seeds at the cold and hot ends, recorded in doc/trip_seeds.rst
 trip-seeds: all
 	tclsh tools/trip_seeds.tcl 30 $$(nproc)
+
+# Frames at spots 5 and 10 over 10 mismatch seeds at the cold and hot ends, recorded in doc/frame_seeds.rst
+frame-seeds: all
+	tclsh tools/frame_seeds.tcl 10 $$(nproc)
+
+# Each block's shortest bench at the crossing corners, recorded in doc/crossings.rst
+crossings: all
+	tclsh tools/crossings.tcl $$(nproc)
 
 clean:
 	rm -rf build

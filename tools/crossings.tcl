@@ -1,0 +1,227 @@
+# Crossing corners
+#
+# Runs each block's shortest bench at the corners of crossings/crossings.toml
+# and writes doc/crossings.rst with every result, misses too. Frame and step
+# use the trim code that the trip bench finds at the same corner. Run from the
+# project root after `make`:
+#   tclsh tools/crossings.tcl JOBS
+
+if {[llength $argv] != 1 || ![string is integer -strict [lindex $argv 0]] || [lindex $argv 0] < 1} {
+    puts stderr "usage: tclsh tools/crossings.tcl JOBS"
+    exit 1
+}
+set jobs [lindex $argv 0]
+set root [pwd]
+set config crossings/crossings.toml
+set work [file join $root build crossings]
+file delete -force $work
+file mkdir $work
+
+set supply_corners {ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passives}
+set skew_corners {sf fs}
+set offset_corners {ss_cold_high_supply ff_hot_low_supply sf fs}
+
+# Run a list of {name corner bench at...} jobs, JOBS at a time
+proc run_all {runs} {
+    global config work jobs root
+    set scripts {}
+    foreach run $runs {
+        lassign $run name corner bench
+        set folder [file join $work $name]
+        set arguments [list signoff sim $config $bench --corner $corner -j 1 --out $folder]
+        foreach at [lrange $run 3 end] {
+            lappend arguments --at $at
+        }
+        set script [file join $work $name.sh]
+        set handle [open $script w]
+        puts $handle "cd [list $root] && [join $arguments] > [list $folder.log] 2>&1; echo \$? > [list $folder.status]"
+        close $handle
+        lappend scripts $script
+    }
+    set list [file join $work scripts.txt]
+    set handle [open $list w]
+    puts $handle [join $scripts \n]
+    close $handle
+    puts "crossings: running [llength $scripts] benches, $jobs at a time"
+    catch {exec xargs -P $jobs -n 1 sh < $list 2>@1}
+}
+
+# Read a run's specification table: a list of {about limit worst unit where status}
+proc read_rows {name} {
+    global work
+    set path [file join $work $name spec table.md]
+    if {![file readable $path]} {
+        return {}
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[llength $cells] == 8} {
+            lassign $cells about limit worst unit where least greatest status
+            lappend rows [list $about $limit $worst $unit $where $status]
+        }
+    }
+    return $rows
+}
+
+# Read the trim code that a trip run found
+proc trim_code {name} {
+    global work
+    set path [file join $work $name spec values.csv]
+    if {![file readable $path]} {
+        return ""
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    foreach line $lines {
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq "trim_code" && [string is double -strict [lindex $fields 2]]} {
+            return [expr {round([lindex $fields 2])}]
+        }
+    }
+    return ""
+}
+
+# Find the trim code at every corner
+set runs {}
+foreach corner [concat $supply_corners $skew_corners] {
+    lappend runs [list trip_$corner $corner trip]
+}
+run_all $runs
+set codes [dict create]
+foreach corner [concat $supply_corners $skew_corners] {
+    dict set codes $corner [trim_code trip_$corner]
+    puts "crossings: trim code at $corner is [expr {[dict get $codes $corner] eq {} ? {not found} : [dict get $codes $corner]}]"
+}
+
+# Run the blocks and the whole macro
+set runs {}
+foreach corner $supply_corners {
+    foreach bench {dac buffer startup} {
+        lappend runs [list ${bench}_$corner $corner $bench]
+    }
+}
+foreach corner $offset_corners {
+    lappend runs [list offset_$corner $corner offset]
+}
+foreach corner [concat $supply_corners $skew_corners] {
+    set code [dict get $codes $corner]
+    if {$code eq ""} {
+        continue
+    }
+    lappend runs [list frame_$corner $corner frame spot=5,10 trim_code=$code]
+    if {$corner in $supply_corners} {
+        lappend runs [list step_$corner $corner step spot=1,5 trim_code=$code]
+    }
+}
+run_all $runs
+set names [concat [lmap corner [concat $supply_corners $skew_corners] {list trip_$corner}] [lmap run $runs {lindex $run 0}]]
+
+# Read the corner definitions for the record
+set handle [open $config r]
+set text [read $handle]
+close $handle
+set corner_rows {}
+set fields ""
+foreach line [split $text \n] {
+    set line [string trim $line]
+    if {[string index $line 0] eq "\["} {
+        if {$fields ne ""} {
+            lappend corner_rows $fields
+        }
+        set fields [expr {$line eq "\[\[corner\]\]" ? [dict create res typical cap typical] : ""}]
+    } elseif {$fields ne "" && [regexp {^(\w+) = "?([^"]+)"?$} $line -> key value]} {
+        dict set fields $key $value
+    }
+}
+if {$fields ne ""} {
+    lappend corner_rows $fields
+}
+
+# Collect every run's rows and note the runs that gave none
+set results {}
+set failures {}
+foreach name $names {
+    set code none
+    if {![catch {open [file join $work $name.status] r} handle]} {
+        set code [string trim [read $handle]]
+        close $handle
+    }
+    set rows [read_rows $name]
+    if {[llength $rows] == 0} {
+        lappend failures "$name: no specification table (exit status $code), see build/crossings/$name.log"
+        continue
+    }
+    foreach row $rows {
+        lappend results [list $name {*}$row]
+        if {![string match "met*" [lindex $row end]]} {
+            lappend failures "$name: [lindex $row 0] is [lindex $row end] with [lindex $row 2] [lindex $row 3] at [lindex $row 4]"
+        }
+    }
+}
+
+# Say what drew the array
+set netlist "the schematics with estimated wire loads"
+set handle [open [file join $root signoff gaspix.toml] r]
+if {[regexp -line {^\s*layout\s*=} [read $handle]]} {
+    set netlist "the extracted pixel array and the schematics of the other blocks"
+}
+close $handle
+
+# Write the document
+set commit [string trim [exec git rev-parse --short HEAD]]
+if {[catch {exec git diff --quiet}]} {
+    append commit " with local changes"
+}
+set handle [open doc/crossings.rst w]
+puts $handle "Crossing corners"
+puts $handle "================"
+puts $handle ""
+puts $handle "This page is generated by ``tools/crossings.tcl`` from ``make crossings`` at commit $commit. Edit the generator, not this page."
+puts $handle ""
+puts $handle "The sign-off corners put slow transistors with the low supply and the cold end, and fast ones with the high supply and the hot end. The corners below cross them: slow and cold at the high supply, fast and hot at the low supply, each process against the passives of the other extreme, and the two skewed processes. Each block's shortest bench ran once at each corner that bears on it, and the whole macro ran its frame (spots 5 and 10) and step (spots 1 and 5) at the trim code that the trip bench found at that corner. Offset and the line receivers ran at the skewed corners. The figures come from $netlist. The status column is the sign-off command's own verdict against the limits of the specification and the project's rows."
+puts $handle ""
+puts $handle ".. list-table:: Corners"
+puts $handle "   :header-rows: 1"
+puts $handle ""
+puts $handle "   * - Corner\n     - Transistors\n     - Supply (V)\n     - Temperature (C)\n     - Resistors\n     - Capacitors"
+foreach fields $corner_rows {
+    if {[dict get $fields name] ni [concat $supply_corners $skew_corners]} {
+        continue
+    }
+    puts $handle "   * - [dict get $fields name]\n     - [dict get $fields process]\n     - [dict get $fields vdd]\n     - [dict get $fields temp]\n     - [dict get $fields res]\n     - [dict get $fields cap]"
+}
+puts $handle ""
+puts $handle ".. list-table:: Trim codes found by the trip bench at 27 C and 1.8 V"
+puts $handle "   :header-rows: 1"
+puts $handle ""
+puts $handle "   * - Corner\n     - Code"
+foreach corner [concat $supply_corners $skew_corners] {
+    set code [dict get $codes $corner]
+    puts $handle "   * - $corner\n     - [expr {$code eq {} ? {not found} : $code}]"
+}
+puts $handle ""
+puts $handle ".. list-table:: Results"
+puts $handle "   :header-rows: 1"
+puts $handle ""
+puts $handle "   * - Run\n     - Row\n     - Limit\n     - Worst\n     - Unit\n     - Where\n     - Status"
+foreach result $results {
+    lassign $result name about limit worst unit where status
+    puts $handle "   * - $name\n     - $about\n     - $limit\n     - $worst\n     - $unit\n     - $where\n     - $status"
+}
+puts $handle ""
+if {[llength $failures] == 0} {
+    puts $handle "Every row was met at every crossing corner."
+} else {
+    puts $handle "Misses and runs without results:"
+    puts $handle ""
+    foreach failure $failures {
+        puts $handle "- $failure"
+    }
+}
+close $handle
+puts "crossings: wrote doc/crossings.rst, [llength $results] rows, [llength $failures] misses or failed runs"
