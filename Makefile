@@ -5,12 +5,13 @@ export TMPDIR ?= /tmp
 HOME ?= /tmp
 XSCHEMRC := xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
 SPOT ?= 5
 CORNER ?= tt
 
-.PHONY: all netlist rtl generated check tests signoff frame integration trip-seeds clean
+.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # Netlist the analog top with xschem
 netlist: build/xschem/gaspix.spice
@@ -34,6 +35,19 @@ build/rtl/centroid.vvp: rtl/centroid.sv rtl/centroid_cosim.sv
 build/rtl/centroid_tb.vvp: rtl/centroid.sv tests/centroid_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ tests/centroid_tb.sv rtl/centroid.sv
+
+# Draw the pixel array in Magic
+layout: build/layout/pixel_array.gds
+
+build/layout/pixel_array.gds: layout/pixel_array.tcl
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "layout: PDK_ROOT does not hold sky130A"; exit 1; }
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pixel_array.tcl < /dev/null
+	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
+
+# Plot the array and one pixel into doc/ with KLayout
+layout-png: build/layout/pixel_array.gds
+	$(PYTHON_EXE) tools/layout_png.py
 
 # Regenerate the generated sources and compare them with the committed ones
 generated:
