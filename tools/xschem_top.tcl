@@ -168,19 +168,22 @@ for {set i 0} {$i < 8} {incr i} {
     place line_receiver xcol$i 800 [expr {-1200 + 160 * $i}] [list line_n col_n$i hit col_hit$i]
 }
 
-# Wire loads, from the array's 20 um pitch
+# Wire loads of the top-level routing
+# The array's own lines come with its extracted netlist, so only the routing
+# from its edge to the receivers, the buffer and the bias is estimated here,
+# at about 0.12 fF/um as extracted for row_n.
 set y -1300
 for {set i 0} {$i < 8} {incr i} {
-    wire_load 1200 $y row_n$i 40f "row_n$i: 160 um of metal plus 8 drains"
+    wire_load 1200 $y row_n$i 10f "row_n$i: about 80 um from the array's edge to its receiver"
     incr y 100
 }
 for {set i 0} {$i < 8} {incr i} {
-    wire_load 1200 $y col_n$i 40f "col_n$i: 160 um of metal plus 8 drains"
+    wire_load 1200 $y col_n$i 10f "col_n$i: about 80 um from the array's edge to its receiver"
     incr y 100
 }
-wire_load 1600 -1300 vth 250f "vth: 1.3 mm across the array"
-wire_load 1600 -1200 vbp_pixel 250f "vbp_pixel: 1.3 mm across the array"
-wire_load 1600 -1100 pix_rst 250f "pix_rst: 1.3 mm across the array"
+wire_load 1600 -1300 vth 20f "vth: about 150 um from the buffer to the array's edge"
+wire_load 1600 -1200 vbp_pixel 20f "vbp_pixel: about 150 um from the bias to the array's edge"
+wire_load 1600 -1100 pix_rst 20f "pix_rst: about 150 um from its pin to the array's edge"
 
 emit "T {GASPIX analog top ($generated)} -1400 -1500 0 0 0.4 0.4 {}"
 

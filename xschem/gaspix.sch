@@ -306,80 +306,80 @@ C {devices/lab_pin.sym} 940 -90 0 1 {name=l279 sig_type=std_logic lab=col_hit7}
 C {devices/lab_pin.sym} 660 -70 0 0 {name=l280 sig_type=std_logic lab=vbp_pullup}
 C {devices/lab_pin.sym} 800 -130 0 0 {name=l281 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l282 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 -1300 0 0 {name=Cw283 m=1 value=40f footprint=1206 device="wire estimate"}
+C {devices/capa.sym} 1200 -1300 0 0 {name=Cw283 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -1330 0 0 {name=l284 sig_type=std_logic lab=row_n0}
 C {devices/lab_pin.sym} 1200 -1270 0 0 {name=l285 sig_type=std_logic lab=vss}
-T {row_n0: 160 um of metal plus 8 drains} 1220 -1310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -1200 0 0 {name=Cw286 m=1 value=40f footprint=1206 device="wire estimate"}
+T {row_n0: about 80 um from the array's edge to its receiver} 1220 -1310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -1200 0 0 {name=Cw286 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -1230 0 0 {name=l287 sig_type=std_logic lab=row_n1}
 C {devices/lab_pin.sym} 1200 -1170 0 0 {name=l288 sig_type=std_logic lab=vss}
-T {row_n1: 160 um of metal plus 8 drains} 1220 -1210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -1100 0 0 {name=Cw289 m=1 value=40f footprint=1206 device="wire estimate"}
+T {row_n1: about 80 um from the array's edge to its receiver} 1220 -1210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -1100 0 0 {name=Cw289 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -1130 0 0 {name=l290 sig_type=std_logic lab=row_n2}
 C {devices/lab_pin.sym} 1200 -1070 0 0 {name=l291 sig_type=std_logic lab=vss}
-T {row_n2: 160 um of metal plus 8 drains} 1220 -1110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -1000 0 0 {name=Cw292 m=1 value=40f footprint=1206 device="wire estimate"}
+T {row_n2: about 80 um from the array's edge to its receiver} 1220 -1110 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -1000 0 0 {name=Cw292 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -1030 0 0 {name=l293 sig_type=std_logic lab=row_n3}
 C {devices/lab_pin.sym} 1200 -970 0 0 {name=l294 sig_type=std_logic lab=vss}
-T {row_n3: 160 um of metal plus 8 drains} 1220 -1010 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -900 0 0 {name=Cw295 m=1 value=40f footprint=1206 device="wire estimate"}
+T {row_n3: about 80 um from the array's edge to its receiver} 1220 -1010 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -900 0 0 {name=Cw295 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -930 0 0 {name=l296 sig_type=std_logic lab=row_n4}
 C {devices/lab_pin.sym} 1200 -870 0 0 {name=l297 sig_type=std_logic lab=vss}
-T {row_n4: 160 um of metal plus 8 drains} 1220 -910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -800 0 0 {name=Cw298 m=1 value=40f footprint=1206 device="wire estimate"}
+T {row_n4: about 80 um from the array's edge to its receiver} 1220 -910 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -800 0 0 {name=Cw298 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -830 0 0 {name=l299 sig_type=std_logic lab=row_n5}
 C {devices/lab_pin.sym} 1200 -770 0 0 {name=l300 sig_type=std_logic lab=vss}
-T {row_n5: 160 um of metal plus 8 drains} 1220 -810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -700 0 0 {name=Cw301 m=1 value=40f footprint=1206 device="wire estimate"}
+T {row_n5: about 80 um from the array's edge to its receiver} 1220 -810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -700 0 0 {name=Cw301 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -730 0 0 {name=l302 sig_type=std_logic lab=row_n6}
 C {devices/lab_pin.sym} 1200 -670 0 0 {name=l303 sig_type=std_logic lab=vss}
-T {row_n6: 160 um of metal plus 8 drains} 1220 -710 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -600 0 0 {name=Cw304 m=1 value=40f footprint=1206 device="wire estimate"}
+T {row_n6: about 80 um from the array's edge to its receiver} 1220 -710 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -600 0 0 {name=Cw304 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -630 0 0 {name=l305 sig_type=std_logic lab=row_n7}
 C {devices/lab_pin.sym} 1200 -570 0 0 {name=l306 sig_type=std_logic lab=vss}
-T {row_n7: 160 um of metal plus 8 drains} 1220 -610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -500 0 0 {name=Cw307 m=1 value=40f footprint=1206 device="wire estimate"}
+T {row_n7: about 80 um from the array's edge to its receiver} 1220 -610 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -500 0 0 {name=Cw307 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -530 0 0 {name=l308 sig_type=std_logic lab=col_n0}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l309 sig_type=std_logic lab=vss}
-T {col_n0: 160 um of metal plus 8 drains} 1220 -510 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -400 0 0 {name=Cw310 m=1 value=40f footprint=1206 device="wire estimate"}
+T {col_n0: about 80 um from the array's edge to its receiver} 1220 -510 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -400 0 0 {name=Cw310 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l311 sig_type=std_logic lab=col_n1}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l312 sig_type=std_logic lab=vss}
-T {col_n1: 160 um of metal plus 8 drains} 1220 -410 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -300 0 0 {name=Cw313 m=1 value=40f footprint=1206 device="wire estimate"}
+T {col_n1: about 80 um from the array's edge to its receiver} 1220 -410 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -300 0 0 {name=Cw313 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -330 0 0 {name=l314 sig_type=std_logic lab=col_n2}
 C {devices/lab_pin.sym} 1200 -270 0 0 {name=l315 sig_type=std_logic lab=vss}
-T {col_n2: 160 um of metal plus 8 drains} 1220 -310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -200 0 0 {name=Cw316 m=1 value=40f footprint=1206 device="wire estimate"}
+T {col_n2: about 80 um from the array's edge to its receiver} 1220 -310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -200 0 0 {name=Cw316 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -230 0 0 {name=l317 sig_type=std_logic lab=col_n3}
 C {devices/lab_pin.sym} 1200 -170 0 0 {name=l318 sig_type=std_logic lab=vss}
-T {col_n3: 160 um of metal plus 8 drains} 1220 -210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -100 0 0 {name=Cw319 m=1 value=40f footprint=1206 device="wire estimate"}
+T {col_n3: about 80 um from the array's edge to its receiver} 1220 -210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -100 0 0 {name=Cw319 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -130 0 0 {name=l320 sig_type=std_logic lab=col_n4}
 C {devices/lab_pin.sym} 1200 -70 0 0 {name=l321 sig_type=std_logic lab=vss}
-T {col_n4: 160 um of metal plus 8 drains} 1220 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=Cw322 m=1 value=40f footprint=1206 device="wire estimate"}
+T {col_n4: about 80 um from the array's edge to its receiver} 1220 -110 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 0 0 0 {name=Cw322 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l323 sig_type=std_logic lab=col_n5}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l324 sig_type=std_logic lab=vss}
-T {col_n5: 160 um of metal plus 8 drains} 1220 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 100 0 0 {name=Cw325 m=1 value=40f footprint=1206 device="wire estimate"}
+T {col_n5: about 80 um from the array's edge to its receiver} 1220 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 100 0 0 {name=Cw325 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=l326 sig_type=std_logic lab=col_n6}
 C {devices/lab_pin.sym} 1200 130 0 0 {name=l327 sig_type=std_logic lab=vss}
-T {col_n6: 160 um of metal plus 8 drains} 1220 90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 200 0 0 {name=Cw328 m=1 value=40f footprint=1206 device="wire estimate"}
+T {col_n6: about 80 um from the array's edge to its receiver} 1220 90 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 200 0 0 {name=Cw328 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l329 sig_type=std_logic lab=col_n7}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l330 sig_type=std_logic lab=vss}
-T {col_n7: 160 um of metal plus 8 drains} 1220 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 -1300 0 0 {name=Cw331 m=1 value=250f footprint=1206 device="wire estimate"}
+T {col_n7: about 80 um from the array's edge to its receiver} 1220 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 -1300 0 0 {name=Cw331 m=1 value=20f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1600 -1330 0 0 {name=l332 sig_type=std_logic lab=vth}
 C {devices/lab_pin.sym} 1600 -1270 0 0 {name=l333 sig_type=std_logic lab=vss}
-T {vth: 1.3 mm across the array} 1620 -1310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 -1200 0 0 {name=Cw334 m=1 value=250f footprint=1206 device="wire estimate"}
+T {vth: about 150 um from the buffer to the array's edge} 1620 -1310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 -1200 0 0 {name=Cw334 m=1 value=20f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1600 -1230 0 0 {name=l335 sig_type=std_logic lab=vbp_pixel}
 C {devices/lab_pin.sym} 1600 -1170 0 0 {name=l336 sig_type=std_logic lab=vss}
-T {vbp_pixel: 1.3 mm across the array} 1620 -1210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 -1100 0 0 {name=Cw337 m=1 value=250f footprint=1206 device="wire estimate"}
+T {vbp_pixel: about 150 um from the bias to the array's edge} 1620 -1210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 -1100 0 0 {name=Cw337 m=1 value=20f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1600 -1130 0 0 {name=l338 sig_type=std_logic lab=pix_rst}
 C {devices/lab_pin.sym} 1600 -1070 0 0 {name=l339 sig_type=std_logic lab=vss}
-T {pix_rst: 1.3 mm across the array} 1620 -1110 0 0 0.2 0.2 {}
+T {pix_rst: about 150 um from its pin to the array's edge} 1620 -1110 0 0 0.2 0.2 {}
 T {GASPIX analog top (generated by tools/xschem_top.tcl, edit the generator instead)} -1400 -1500 0 0 0.4 0.4 {}
