@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $root build layout]
 cd [file join $root build layout]
 
-# Start from empty cells, never from the last run's
+# Delete the last run's cells, which Magic would otherwise read back
 foreach stale [glob -nocomplain *.mag *.gds] {
     file delete $stale
 }
@@ -14,7 +14,7 @@ set pitch 20.0
 set rows 8
 set columns 8
 
-# Draw primitives in microns
+# Draw in microns
 proc um {value} {
     return [format %.3fum $value]
 }
@@ -39,7 +39,7 @@ proc mcon {x y} {
     sky130::mcon_draw vert
 }
 
-# via1 with the wider metal1 enclosure on top and bottom
+# Draw via1 with the wider metal1 enclosure above and below
 proc via1 {x y} {
     center_box $x $y 0.26 0.26
     paint via1
@@ -53,13 +53,13 @@ proc via2 {x y} {
     rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
 }
 
-# metal1 to metal3
+# Stack metal1 to metal3
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
 }
 
-# Straight metal1 wire, width 0.23, along x or y
+# Draw straight wires along x or y
 proc wire_x {layer y x0 x1 {width 0.23}} {
     rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
 }
@@ -68,7 +68,7 @@ proc wire_y {layer x y0 y1 {width 0.23}} {
     rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
 }
 
-# Draw one device with the kit's procedure into a cell of its own
+# Draw one device with the kit's procedure into a cell of its own, centred on 0 0
 proc device {name kind parameters} {
     load $name -silent
     box values 0 0 0 0
@@ -83,9 +83,9 @@ proc place {name x y} {
     getcell $name child 0 0
 }
 
-# Devices
-# The pair and the mirror are split into fingers for a common centroid, so
-# they are W=1.5 and W=0.75 fingers. Small gate contacts leave room for the
+# Draw the devices
+# The pair and the mirror take two fingers a device for their common
+# centroids, W=1.5 and W=0.75. Half-width gate contacts leave room for the
 # diffusion straps to pass between them.
 device pixel_pair sky130_fd_pr__pfet_01v8 {w 1.5 l 2 nf 6 guard 1 polycov 50 viagate 50 full_metal 0}
 device pixel_mirror sky130_fd_pr__nfet_01v8 {w 0.75 l 4 nf 2 m 2 guard 1 polycov 50 viagate 50 full_metal 0}
@@ -117,7 +117,7 @@ proc mirror_gate {side i} {expr {[island $side] + ($i - 0.5) * $::mirror_pitch}}
 proc pair_strip {j} {expr {$::xc + ($j - 3) * $::pair_pitch}}
 proc pair_gate {i} {expr {$::xc + ($i - 2.5) * $::pair_pitch}}
 
-# Global tracks inside the pixel
+# Line positions inside the pixel
 set vdd_y [expr {$tail_y + 1.33}]
 set row_y $row_pull_y
 set col_x 19.2
@@ -126,6 +126,7 @@ set vth_x 8.6
 set rst_x $reset_x
 set out_x $xc
 
+# Place the devices
 load pixel_tile -silent
 place pixel_mirror [island left] $mirror_y
 place pixel_mirror [island right] $mirror_y
@@ -136,9 +137,9 @@ place pixel_pull $xc $row_pull_y
 place pixel_pull $xc $col_pull_y
 
 # Mirror, rows A B over B A
-# Each row is two islands with the dummies on their source ends, so that
-# every dummy has gate, drain and source on vss and the drains meet in the
-# middle, where the rows cross over.
+# Each row is two islands with the dummies at their source ends, so every
+# dummy has gate, drain and source on vss, and the drains meet in the middle,
+# where the rows cross over.
 set ring_bottom [expr {$mirror_y - 2.08}]
 set ring_top [expr {$mirror_y + 2.08}]
 set top_pad [expr {$mirror_row_top + 0.65}]
@@ -148,27 +149,27 @@ set right_source [mirror_strip right 1]
 set left_drain [mirror_strip left 2]
 set right_drain [mirror_strip right 0]
 foreach y [list $mirror_row_top $mirror_row_bottom] pad [list $top_pad $bottom_pad] {
-    # dummies shorted to the sources
+    # Short the dummies to the sources
     wire_x m1 $y [mirror_strip left 0] $left_source
     wire_x m1 $y $right_source [mirror_strip right 2]
     wire_y m1 [mirror_gate left 0] [expr {min($y, $pad)}] [expr {max($y, $pad)}]
     wire_y m1 [mirror_gate right 1] [expr {min($y, $pad)}] [expr {max($y, $pad)}]
 }
-# sources down to the lower guard ring
+# Take the sources down to the lower guard ring
 foreach x [list $left_source $right_source] {
     wire_y m1 $x $ring_bottom $mirror_row_top
     mcon $x $ring_bottom
 }
-# gates of both rows joined between the rows
+# Join the gates of both rows between the rows
 foreach x [list [mirror_gate left 1] [mirror_gate right 0]] {
     wire_y m1 $x [expr {$mirror_row_bottom + 0.65 - 0.115}] [expr {$mirror_row_top - 0.65 + 0.115}] 0.6
 }
-# diode A in the upper row on the left, in the lower row on the right
+# Connect diode A, on the left in the upper row and on the right in the lower row
 wire_y m1 $left_drain $mirror_row_top $top_pad
 wire_x m1 $top_pad [expr {[pair_strip 1] - 0.115}] [mirror_gate right 0]
 wire_y m1 $right_drain $bottom_pad $mirror_row_bottom
 wire_x m1 $bottom_pad $right_drain [mirror_gate right 0]
-# out crosses over in the middle on metal3
+# Cross out over in the middle on metal3
 set out_upper [expr {$mirror_y + 0.25}]
 set out_lower [expr {$mirror_y - 0.25}]
 wire_y m1 $right_drain [expr {$out_upper - 0.16}] $mirror_row_top
@@ -176,7 +177,7 @@ wire_y m1 $left_drain $mirror_row_bottom [expr {$out_lower + 0.16}]
 stack $right_drain $out_upper
 stack $left_drain $out_lower
 rect m3 [expr {$left_drain - 0.19}] [expr {$out_lower - 0.19}] [expr {$right_drain + 0.19}] [expr {$out_upper + 0.19}]
-# guard ring to the vss line on the pixel's lower edge
+# Tie the guard ring to the vss line on the pixel's lower edge
 foreach x {2.0 7.0 13.0 18.0} {
     mcon $x $ring_bottom
     via1 $x [expr {$ring_bottom - 0.05}]
@@ -190,18 +191,18 @@ set pair_ring_bottom [expr {$pair_y - 1.58}]
 set pair_bar [expr {$pair_y + 0.2}]
 wire_x m1 $pair_bar [pair_strip 0] [pair_strip 1]
 wire_x m1 $pair_bar [pair_strip 5] [pair_strip 6]
-# drains of the pd side
+# Join the drains of the pd side
 set pair_mirror_track [expr {$pair_y - 0.4}]
 via1 [pair_strip 1] $pair_mirror_track
 via1 [pair_strip 5] $pair_mirror_track
 wire_x m2 $pair_mirror_track [pair_strip 1] [pair_strip 5] 0.26
-# down to the mirror's diode
+# Take them down to the mirror's diode
 wire_y m1 [pair_strip 1] $top_pad $pair_y
-# out from the shared vth drain
+# Take out up from the shared drain of the vth side
 set pair_out_track [expr {$pair_y + 0.4}]
 stack $out_x $pair_out_track
 wire_y m3 $out_x $out_upper $pair_out_track 0.4
-# sources and dummy gates to the guard ring, which is tail
+# Tie the sources to the guard ring, which is tail, and the dummy gates to their drains
 foreach j {2 4} {
     wire_y m1 [pair_strip $j] $pair_y $pair_ring_top
     mcon [pair_strip $j] $pair_ring_top
@@ -209,15 +210,15 @@ foreach j {2 4} {
 foreach i {0 5} {
     wire_y m1 [pair_gate $i] $pair_bar $pair_top_pad
 }
-# pd gates at the top contacts
+# Join the pd gates at their top contacts
 via1 [pair_gate 1] $pair_top_pad
 via1 [pair_gate 4] $pair_top_pad
 wire_x m2 $pair_top_pad [pair_gate 1] [pair_gate 4] 0.26
-# vth gates at the bottom contacts
+# Join the vth gates at their bottom contacts
 wire_x m1 $pair_bottom_pad [pair_gate 2] [pair_gate 3]
 stack $vth_x $pair_bottom_pad
 
-# Tail
+# Tail, drain to the pair's guard ring and source to vdd
 set tail_source [expr {$tail_x - 2.145}]
 set tail_drain [expr {$tail_x + 2.145}]
 wire_y m1 $tail_drain $pair_ring_top $tail_y
@@ -230,7 +231,7 @@ foreach x [list [expr {$tail_x - 1.0}] [expr {$tail_x + 1.0}]] {
 }
 stack $vbp_x [expr {$tail_y - 0.82}]
 
-# Reset
+# Reset, drain to pd and gate to rst
 set reset_drain [expr {$reset_x - 0.645}]
 set reset_source [expr {$reset_x + 0.645}]
 wire_y m1 $out_x $pair_top_pad $reset_y
@@ -243,7 +244,7 @@ set pull_source [expr {$xc + 0.22}]
 set pull_drain [expr {$xc - 0.22}]
 wire_y m1 $xc [expr {$row_pull_y + 0.485}] [expr {$col_pull_y - 0.485}] 0.29
 set pull_gate_y [expr {($row_pull_y + $col_pull_y) / 2.0}]
-# the outer gate contacts are unused, so widen them to the minimum metal area
+# Widen the unused outer gate contacts to the minimum metal1 area
 wire_y m1 $xc [expr {$row_pull_y - 0.485 - 0.2}] [expr {$row_pull_y - 0.485 + 0.115}] 0.29
 wire_y m1 $xc [expr {$col_pull_y + 0.485 - 0.115}] [expr {$col_pull_y + 0.485 + 0.2}] 0.29
 stack $xc $pull_gate_y
@@ -252,7 +253,7 @@ via1 $pull_drain $col_pull_y
 wire_x m2 $col_pull_y $pull_drain $col_x 0.26
 rect m2 [expr {$col_x - 0.19}] [expr {$col_pull_y - 0.19}] [expr {$col_x + 0.19}] [expr {$col_pull_y + 0.19}]
 
-# vss riser from the reset source to the upper edge, with substrate taps
+# Run vss from the reset source to the upper edge, with substrate taps
 wire_y m1 $reset_source $reset_y [expr {$pitch - 0.1}]
 wire_x m1 $row_pull_y $pull_source $reset_source
 wire_x m1 $col_pull_y $pull_source $reset_source
@@ -263,7 +264,7 @@ foreach y [list [expr {$reset_y + 1.1}] [expr {$col_pull_y + 1.9}]] {
     mcon $reset_source $y
 }
 
-# Net names inside the pixel
+# Name the inner nets
 foreach {name layer x y} [list \
         out m3 $out_x $pair_out_track \
         mirror m2 $xc $pair_mirror_track \
@@ -273,7 +274,7 @@ foreach {name layer x y} [list \
 save pixel_tile
 puts "pixel_array.tcl: pixel tile done"
 
-# Array
+# Step the pixel into the array
 load pixel_array -silent
 set width [expr {$columns * $pitch}]
 set height [expr {$rows * $pitch}]
@@ -283,10 +284,10 @@ for {set r 0} {$r < $rows} {incr r} {
         set y0 [expr {$r * $pitch}]
         place pixel_tile $x0 $y0
         identify x_r${r}_c${c}
-        # pull-downs to their row and column lines
+        # Join the pull-downs to their row and column lines
         via1 [expr {$x0 + $pull_drain}] [expr {$y0 + $row_pull_y}]
         via2 [expr {$x0 + $col_x}] [expr {$y0 + $col_pull_y}]
-        # photodiode pin
+        # Label the photodiode pin
         set index [expr {$r * $columns + $c}]
         rect m2 [expr {$x0 + 7.0}] [expr {$y0 + $pair_top_pad - 0.13}] [expr {$x0 + 8.0}] [expr {$y0 + $pair_top_pad + 0.13}]
         tag pd$index m2 [expr {$x0 + 7.5}] [expr {$y0 + $pair_top_pad}]
@@ -294,7 +295,7 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 puts "pixel_array.tcl: placed [expr {$rows * $columns}] pixels"
 
-# Horizontal lines, joined by spines at the left edge
+# Draw the horizontal lines, joined by spines at the left edge
 set right [expr {$width + 1.0}]
 set vss_spine -2.5
 set vdd_spine -1.5
@@ -315,7 +316,7 @@ for {set r 0} {$r < $rows} {incr r} {
 wire_y m3 $vdd_spine [expr {$vdd_y - 0.3}] [expr {($rows - 1) * $pitch + $vdd_y + 0.3}] 0.6
 tag vdd m3 $vdd_spine [expr {$rows * $pitch / 2.0}]
 
-# Vertical lines, joined by bars at the bottom edge
+# Draw the vertical lines, joined by bars at the bottom edge
 set top [expr {$height + 1.0}]
 set bars [dict create vth -1.5 rst -2.5 vbp_pixel -3.5]
 foreach {name x} [list vth $vth_x rst $rst_x vbp_pixel $vbp_x] {
@@ -335,6 +336,7 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 puts "pixel_array.tcl: lines drawn"
 
+# Write the cells and the GDS
 save pixel_array
 gds write pixel_array.gds
 puts "pixel_array.tcl: wrote [file join [pwd] pixel_array.gds]"
