@@ -93,6 +93,27 @@ False full-array spot at the end of the supply ramp
 Trim range used up under mismatch
    Over 30 mismatch seeds the trim search chose codes 2 to 31 at ss_cold and 0 to 24 at ff_hot (``make trip-seeds``), so a few parts sit at the end of the trim range, although every array-mean trip point stays inside 0.8 to 1.35 nA. The units run in weak inversion, where a gate offset of 3 mV moves the current by about 9%. The DAC's follower pair (20 um2), divider copy (8 um2) and output mirror (4 um2) set its global gain and need more area. This is open.
 
+Pixel array layout
+------------------
+
+Dummies counted as devices by LVS
+   The first layout shorted each dummy's drain to its source and tied its gate to the guard ring, which is vss at the mirror and tail at the pair. LVS counted them (448 nfets in the layout against 320 in the schematic), because it drops a dummy only when gate, drain and source are on one net. The pair's dummies now take their gates from the mirror drain they already share. A mirror dummy beside the out drain would have gate, drain and source on out, and one W=0.75 L=4 device shorted like that adds 5 to 6 fF (an AC run at tt), which would double the OTA output's capacitance. Each mirror row is therefore split into two islands with the dummies at their source ends, all on vss, and the drains of the two islands face each other in the middle, where the rows cross over.
+
+Gate contacts as wide as the gate
+   ``polycov 50`` narrows the poly contact, but the kit's procedure sizes the metal1 above it from ``viagate``, so the pads still spanned the whole gate and left no room for the diffusion straps between them (265 metal1 spacing errors in one pixel, Magic's full rules). The devices are drawn with ``viagate 50`` as well.
+
+Small metal1 and tap shapes
+   The unused gate contacts of the minimum-length pull-downs had 0.067 um2 of metal1 against the 0.083 um2 minimum, and a tap of one substrate contact was under the 0.070 um2 p-tap minimum. Both are drawn larger.
+
+Notch between a via and a dummy strap
+   A via1 landing on the pair's outer drain and the strap that shorts the dummy beside it left a 0.125 um notch in metal1. The strap is now 0.2 um above the diffusion's centre.
+
+Fingers fall into other bins of the models
+   The pair's W=3 devices are drawn as two W=1.5 fingers and the mirror's W=1.5 devices as two W=0.75 fingers, and the binned models do not treat them as the same width. At Vsg = 0.75 V two W=1.5 L=2 pfet fingers carry 2.69 nA against 1.67 nA in one W=3 device, and two W=0.75 L=4 nfet fingers carry 0.84 times the current of one W=1.5 device at Vgs = 0.4 V (DC sweeps at tt). Both sides of the pair and of the mirror change alike, so no systematic offset follows, and LVS merges the fingers. The ``offset`` bench still runs the schematic pixel with single devices.
+
+Magic script placing nothing
+   ``box position`` left the box in the cell that was loaded before, so ``getcell`` placed no device in the pixel, and a ``.mag`` file left by the last run was read back, so every pixel landed on a copy of itself. The script sets the box with ``box values`` and deletes its old cells before it draws.
+
 Benches and measurements
 ------------------------
 
