@@ -31,17 +31,18 @@ xr7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=105
 xr8 r7 vss vss sky130_fd_pr__res_high_po w=0.35 l=105
 
 * Start-up
-* The leaker stays on while por is high, so a core that stalls on a slow
-* ramp is kicked again. It draws nothing once por falls.
+* The leaker stays on for good, so only the core's own current through
+* xkill holds the kick off. A core that stalls on a slow ramp or collapses
+* after a hit is kicked again.
 * Keep the leaker at L = 15 um, because the kit's ss models stop with a
 * negative Pclm at L = 20 um for this width.
 xstart pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkill kick nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; beats the leaker above a tenth of the core current
-xleak1 leak1 porb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long stack keeps the leak weak against xkill
-xleak2 leak2 porb leak1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak3 leak3 porb leak2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak4 leak4 porb leak3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak5 kick porb leak4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak1 leak1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long stack keeps the leak weak against xkill
+xleak2 leak2 vss leak1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak3 leak3 vss leak2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak4 leak4 vss leak3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak5 kick vss leak4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Hold bias lines low during kick
 * The diodes then pull them up quickly. A sink alone would slew them down
@@ -141,12 +142,26 @@ xkickp2 kickb vbp_pixel kickup vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.
 xkickn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlowhold kickb lowsup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Branch imbalance detector
+* A charge drawn from pbias surges the PMOS branch long before nbias
+* follows, which the kick never sees. Three stacked PMOS copies give about
+* 22 nA against four nbias units, so surge stays low unless the PMOS branch
+* runs near twice the NMOS branch.
+xsurgep1 surgep1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurgep2 surgep2 pbias surgep1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurgep3 surge pbias surgep2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurgen1 surge nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurgen2 surge nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurgen3 surge nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurgen4 surge nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurgehold kickb surge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Power-on delay
 * The cap hangs from vdd, so delay follows the supply up. It is held at vdd
 * while kickb is low and then drained by one 10 nA unit.
 xclear delay kickb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrain delay nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdelaycap vdd delay sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; about 6 us at 10 nA
+xdelaycap vdd delay sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; about 10 us at 10 nA
 
 * Schmitt trigger
 xsp1 sp delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long to limit crossover current
@@ -157,7 +172,9 @@ xsn2 porb delay sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 xsn3 vdd porb sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output driver
-xbp por porb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbn por porb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Long devices slow por's edges to about 70 ns. A fast edge couples through
+* the DAC into ibias_dac and kicked the 10 nA sink 4% at each release.
+xbp por porb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbn por porb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias_generator

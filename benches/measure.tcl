@@ -211,3 +211,177 @@ proc measure::read_pairs {path} {
     }
     return $pairs
 }
+
+# Return the value of a waveform at time t, interpolated
+proc measure::value_at {times values t} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: value_at needs equal time and value lists of two or more points"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "measure: time $t lies outside the record"
+    }
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set t1 [lindex $times $index]
+        if {$t1 >= $t} {
+            set t0 [lindex $times [expr {$index - 1}]]
+            set v0 [lindex $values [expr {$index - 1}]]
+            set v1 [lindex $values $index]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+# Return the first time a pulse reaches a fraction of its peak magnitude
+proc measure::pulse_start {times values fraction} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: pulse_start needs equal time and value lists of two or more points"
+    }
+    set peak 0.0
+    foreach value $values {
+        set peak [expr {max($peak, abs($value))}]
+    }
+    if {$peak == 0.0} {
+        error "measure: the record holds no pulse"
+    }
+    set level [expr {$fraction * $peak}]
+    set previous_time [lindex $times 0]
+    set previous [expr {abs([lindex $values 0])}]
+    foreach time $times value $values {
+        set value [expr {abs($value)}]
+        if {$value >= $level} {
+            if {$value == $previous} {
+                return $time
+            }
+            return [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+}
+
+# Return the value at the last point at or before time t
+proc measure::value_before {times values t} {
+    if {[llength $times] < 1 || [llength $times] != [llength $values]} {
+        error "measure: value_before needs equal time and value lists"
+    }
+    if {$t < [lindex $times 0]} {
+        error "measure: time $t lies before the record"
+    }
+    set found ""
+    foreach time $times value $values {
+        if {$time > $t} {
+            break
+        }
+        set found $value
+    }
+    return $found
+}
+
+# Return the area under a waveform by the trapezoid rule
+proc measure::integral {times values} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: integral needs equal time and value lists of two or more points"
+    }
+    set sum 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set dt [expr {[lindex $times $index] - [lindex $times [expr {$index - 1}]]}]
+        set sum [expr {$sum + $dt * ([lindex $values $index] + [lindex $values [expr {$index - 1}]]) / 2.0}]
+    }
+    return $sum
+}
+
+# Return the part of a record from time start on, starting with an interpolated point
+proc measure::record_from {times values start} {
+    set kept_times [list $start]
+    set kept_values [list [value_at $times $values $start]]
+    foreach time $times value $values {
+        if {$time > $start} {
+            lappend kept_times $time
+            lappend kept_values $value
+        }
+    }
+    return [list $kept_times $kept_values]
+}
+
+# Return how long after start the slowest waveform takes to stay within
+# tolerance of its reference
+proc measure::recovery {times columns references start tolerance} {
+    if {[llength $columns] != [llength $references]} {
+        error "measure: recovery needs one reference a waveform"
+    }
+    set latest 0.0
+    foreach values $columns reference $references {
+        lassign [record_from $times $values $start] tail_times tail_values
+        set recovered [settle_time $tail_times $tail_values $tolerance $reference]
+        set latest [expr {max($latest, $recovered - $start)}]
+    }
+    return $latest
+}
+
+# Return the time after start during which any waveform lies outside tolerance
+# of its reference while the gate signal is below level. Each step of the
+# record is judged at the middle of ten equal parts.
+proc measure::time_off_while_low {times columns references tolerance gate level start} {
+    set count [llength $times]
+    if {$count < 2 || [llength $gate] != $count} {
+        error "measure: time_off_while_low needs a gate of the record's length"
+    }
+    if {[llength $columns] != [llength $references]} {
+        error "measure: time_off_while_low needs one reference a waveform"
+    }
+    foreach values $columns reference $references {
+        if {[llength $values] != $count} {
+            error "measure: time_off_while_low needs waveforms of the record's length"
+        }
+        if {$reference == 0.0} {
+            error "measure: a reference of zero leaves no tolerance band"
+        }
+    }
+    set total 0.0
+    for {set index 1} {$index < $count} {incr index} {
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        if {$t1 <= $start} {
+            continue
+        }
+        set step [expr {($t1 - $t0) / 10.0}]
+        for {set part 0} {$part < 10} {incr part} {
+            set low [expr {max($start, $t0 + $part * $step)}]
+            set high [expr {$t0 + ($part + 1) * $step}]
+            if {$high <= $low} {
+                continue
+            }
+            set share [expr {(($low + $high) / 2.0 - $t0) / ($t1 - $t0)}]
+            set g0 [lindex $gate [expr {$index - 1}]]
+            if {$g0 + $share * ([lindex $gate $index] - $g0) >= $level} {
+                continue
+            }
+            foreach values $columns reference $references {
+                set v0 [lindex $values [expr {$index - 1}]]
+                set value [expr {$v0 + $share * ([lindex $values $index] - $v0)}]
+                if {abs($value - $reference) > $tolerance * abs($reference)} {
+                    set total [expr {$total + $high - $low}]
+                    break
+                }
+            }
+        }
+    }
+    return $total
+}
+
+# Return the time of the first rise through level after start, or an empty string
+proc measure::first_rise_after {times values level start} {
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $start && $previous < $level && $value >= $level} {
+            return [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return ""
+}

@@ -255,5 +255,156 @@ fails "garbled current" {measure::nearest_code {1e-9 abc} 1e-9} "*code 1*"
 fails "no currents" {measure::nearest_code {} 1e-9} "*no trim currents*"
 fails "negative current" {measure::nearest_code {1e-9 -1e-9} 1e-9} "*code 1*"
 
+puts "value_at and value_before"
+near "interpolated between samples" [measure::value_at {0 1 2} {0 10 30} 1.5] 20.0 1e-9
+near "last sample at or before" [measure::value_before {0 1 2} {0 10 30} 1.5] 10.0 1e-9
+near "sample exactly at the time" [measure::value_before {0 1 2} {0 10 30} 1.0] 10.0 1e-9
+fails "time after the record" {measure::value_at {0 1 2} {0 10 30} 3} "*outside the record*"
+fails "time before the record" {measure::value_before {0 1 2} {0 10 30} -1} "*before the record*"
+
+puts "pulse_start and integral"
+# Build a trapezoid hit with 10 ns edges and 100 ns at half height
+proc trapezoid {start amplitude} {
+    set times {0 1e-6}
+    set values {0 0}
+    foreach offset {0 10e-9 100e-9 110e-9} level {0 1 1 0} {
+        lappend times [expr {$start + $offset}]
+        lappend values [expr {$level * $amplitude}]
+    }
+    lappend times [expr {$start + 1e-6}]
+    lappend values 0
+    return [list $times $values]
+}
+lassign [trapezoid 2e-6 10e-6] times values
+near "hit starts at 2 us" [measure::pulse_start $times $values 0.5] 2.005e-6 1e-6
+near "10 uA for 100 ns is 1 pC" [measure::integral $times $values] 1e-12 1e-6
+lassign [trapezoid 3e-6 -3e-6] times values
+near "negative hit starts at 3 us" [measure::pulse_start $times $values 0.5] 3.005e-6 1e-6
+near "3 uA drawn for 100 ns is -0.3 pC" [measure::integral $times $values] -0.3e-12 1e-6
+fails "record without a hit" {measure::pulse_start {0 1 2} {0 0 0} 0.5} "*no pulse*"
+fails "integral of one point" {measure::integral {0} {1}} "*two or more*"
+
+puts "recovery"
+# Build a current that drops at 10 us and returns with a time constant
+proc dip {reference depth tau} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= 60e-6 + 1e-15} {set t [expr {$t + 0.05e-6}]} {
+        lappend times $t
+        if {$t <= 10e-6} {
+            lappend values $reference
+        } else {
+            lappend values [expr {$reference * (1.0 - $depth * exp(-($t - 10e-6) / $tau))}]
+        }
+    }
+    return [list $times $values]
+}
+lassign [dip 1e-6 0.5 1e-6] times quick
+lassign [dip -2e-6 0.5 3e-6] times slow
+set expected [expr {3e-6 * log(25)}]
+near "slow negative current sets the recovery" \
+    [measure::recovery $times [list $quick $slow] {1e-6 -2e-6} 10e-6 0.02] $expected 0.01
+near "slow negative current sets the recovery, other order" \
+    [measure::recovery $times [list $slow $quick] {-2e-6 1e-6} 10e-6 0.02] $expected 0.01
+lassign [dip 1e-6 -0.5 2e-6] times overshoot
+near "overshoot recovers alike" [measure::recovery $times [list $overshoot] {1e-6} 10e-6 0.02] [expr {2e-6 * log(25)}] 0.01
+lassign [dip 1e-6 0.5 1e3] times stuck
+fails "current that never returns" {measure::recovery $times [list $stuck] {1e-6} 10e-6 0.02} "*ends at*"
+
+puts "time_off_while_low"
+# Box waveforms on a 0.1 s grid: out of the band from a to b, gate high from c to d
+proc box {from to inside outside} {
+    set values {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set t [expr {$k * 0.1}]
+        lappend values [expr {$t > $from && $t < $to ? $inside : $outside}]
+    }
+    return $values
+}
+set grid {}
+for {set k 0} {$k <= 100} {incr k} {
+    lappend grid [expr {$k * 0.1}]
+}
+set low [box 0 0 1.8 0]
+set first [box 1 4 0.9 1.0]
+near "out for 3 s with the gate low" [measure::time_off_while_low $grid [list $first] {1.0} 0.02 $low 0.9 0] 3.0 0.04
+near "gate high until 2 s covers the first part" \
+    [measure::time_off_while_low $grid [list $first] {1.0} 0.02 [box 0 2 1.8 0] 0.9 0] 2.0 0.06
+near "judged only after 3.5 s" [measure::time_off_while_low $grid [list $first] {1.0} 0.02 $low 0.9 3.5] 0.5 0.25
+set second [box 6 8 -1.1 -1.0]
+near "two windows add up" [measure::time_off_while_low $grid [list $first $second] {1.0 -1.0} 0.02 $low 0.9 0] 5.0 0.04
+near "two windows add up, other order" \
+    [measure::time_off_while_low $grid [list $second $first] {-1.0 1.0} 0.02 $low 0.9 0] 5.0 0.04
+set overlap [box 3 6 1.1 1.0]
+near "overlapping windows count once" [measure::time_off_while_low $grid [list $first $overlap] {1.0 1.0} 0.02 $low 0.9 0] 5.0 0.04
+near "overlapping windows count once, other order" \
+    [measure::time_off_while_low $grid [list $overlap $first] {1.0 1.0} 0.02 $low 0.9 0] 5.0 0.04
+near "inside the band counts nothing" \
+    [measure::time_off_while_low $grid [list [box 1 4 0.99 1.0]] {1.0} 0.02 $low 0.9 0] 1e-12 1.0
+fails "reference of zero" {measure::time_off_while_low $grid [list $first] {0.0} 0.02 $low 0.9 0} "*no tolerance band*"
+fails "gate of another length" {measure::time_off_while_low $grid [list $first] {1.0} 0.02 {0 0} 0.9 0} "*record's length*"
+
+puts "first_rise_after"
+near "first rise after 1.5" [measure::first_rise_after {0 1 2 3 4 5} {0 1 0 0 1 1} 0.5 1.5] 3.5 0.001
+report "no rise gives an empty string" [expr {[measure::first_rise_after {0 1 2} {0 0 0} 0.5 0] eq ""}] ""
+
+puts "upset.tcl"
+# Write an upset record: nominal currents, a hit at 30 us, one current
+# dipping and returning with a time constant, por high from rise to fall
+proc run_upset {name depth tau por_rise por_fall {pre_scale 1.0} {charge_pc 1.0}} {
+    global root scratch env
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set times {}
+    for {set t 0.0} {$t <= 90e-6 + 1e-15} {set t [expr {$t + 0.1e-6}]} {
+        lappend times $t
+    }
+    lappend times 30.01e-6 30.1e-6 30.11e-6
+    set times [lsort -real $times]
+    set rows {}
+    foreach t $times {
+        set hit [expr {$t <= 30e-6 || $t >= 30.11e-6 ? 0.0 :
+                       $t <= 30.01e-6 ? ($t - 30e-6) / 10e-9 : $t <= 30.1e-6 ? 1.0 : (30.11e-6 - $t) / 10e-9}]
+        set hit [expr {$hit * $charge_pc * 10e-6}]
+        set dip [expr {$t <= 30e-6 ? 0.0 : $depth * exp(-($t - 30e-6) / $tau)}]
+        set por [expr {($t < 20e-6) || ($t >= $por_rise && $t < $por_fall) ? 1.8 : 0.0}]
+        lappend rows [list $t [expr {1.28e-6 * $pre_scale}] [expr {-4.8e-6 * (1.0 - $dip)}] 100e-9 10e-9 $por 1.8 $hit]
+    }
+    write_table [file join $folder upset_record.txt] {time i(vpixel) i(vpullup) i(vbuf) i(vdac) v(por) v(vdd) hit} $rows
+    set env(SIGNOFF_DIR) $folder
+    set code [catch {exec tclsh [file join $root benches upset.tcl] 2>@1} output]
+    return [list $code $output]
+}
+lassign [run_upset covered 0.9 2e-6 30.25e-6 50e-6] code output
+near "charge of the hit" [figure $output hit_pc] 1.0 0.01
+near "recovery from a 90% dip" [figure $output recover_us] [expr {2 * log(45)}] 0.02
+report "por covering the dip leaves nothing unguarded" [expr {$code == 0 && [figure $output unguarded_us] == 0}] $output
+near "por rises 0.25 us after the hit" [figure $output por_rise_us] 0.25 0.01
+lassign [run_upset early_release 0.9 2e-6 30.2e-6 33e-6 1.0 0.3] code output
+near "charge of a 0.3 pC hit" [figure $output hit_pc] 0.3 0.01
+near "por falling at 33 us leaves the rest of the dip unguarded" \
+    [figure $output unguarded_us] [expr {2 * log(45) - 3}] 0.03
+lassign [run_upset no_por 0.9 2e-6 95e-6 95e-6] code output
+near "no por at all leaves the dip after 0.5 us unguarded" \
+    [figure $output unguarded_us] [expr {2 * log(45) - 0.5}] 0.03
+report "no por rise prints no por figure" [expr {[figure $output por_rise_us] eq "nan" && [string match "*did not rise*" $output]}] $output
+lassign [run_upset stuck 0.9 1e3 30.2e-6 50e-6] code output
+report "bias that never recovers reads as the whole record" \
+    [expr {$code == 0 && abs([figure $output recover_us] - 60) < 0.01 && [string match "*never recovered*" $output]}] $output
+lassign [run_upset por_high 0.9 2e-6 10e-6 50e-6] code output
+report "por high at the hit fails" [expr {$code != 0 && [string match "*still high*" $output]}] $output
+lassign [run_upset off_nominal 0.9 2e-6 30.2e-6 50e-6 2.5] code output
+report "bias off its operating point before the hit fails" [expr {$code != 0 && [string match "*factor of 2*" $output]}] $output
+set folder [file join $scratch upset_missing]
+file mkdir $folder
+set env(SIGNOFF_DIR) $folder
+report "missing upset record fails" [expr {[catch {exec tclsh [file join $root benches upset.tcl] 2>@1} output] == 1
+    && [string match "*no data file*" $output]}] $output
+set handle [open [file join $folder upset_record.txt] w]
+puts $handle " time i(vpixel) i(vpullup) i(vbuf) i(vdac) v(por) v(vdd)\n 0 1 1 1 1 0 1.8\n 1e-6 1 1 1 1 0 1.8"
+close $handle
+report "record without the hit column fails" [expr {[catch {exec tclsh [file join $root benches upset.tcl] 2>@1} output] == 1
+    && [string match "*no hit*" $output]}] $output
+
 file delete -force $scratch
 finish
