@@ -1,7 +1,7 @@
 * bias generator in its startup fixture
 
 * Ramp the supply
-vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 rsupply supply vdd 1
 vbias vdd vdd_bias 0
 

@@ -385,3 +385,26 @@ proc measure::first_rise_after {times values level start} {
     }
     return ""
 }
+
+# Read the "name = value" lines that ngspice's print writes
+proc measure::read_printed {path} {
+    if {![file readable $path]} {
+        error "measure: no file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set values [dict create]
+    set row 0
+    foreach line $lines {
+        incr row
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "measure: $path line $row is not a name = number line"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] == 0} {
+        error "measure: $path holds no values"
+    }
+    return $values
+}

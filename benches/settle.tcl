@@ -14,16 +14,34 @@ if {![string is double -strict $ramp_us] || $ramp_us <= 0} {
 
 if {[catch {
     lassign [measure::read_table [file join $env(SIGNOFF_DIR) startup_currents.txt]] names table
+    set live [measure::read_printed [file join $env(SIGNOFF_DIR) startup_live.txt]]
     set nominal [measure::read_pairs [file join [file dirname [info script]] startup_nominal.txt]]
     set times [dict get $table time]
 
-    # Count a bias that ends away from its operating point as never settled
-    set problems [measure::off_nominal $names $table $nominal 2.0]
+    # Check that the operating point found the live state
+    set live_table [dict create]
+    foreach name [lrange $names 1 end] {
+        if {![dict exists $live $name]} {
+            error "startup_live.txt holds no $name"
+        }
+        dict set live_table $name [list [dict get $live $name]]
+    }
+    set problems [measure::off_nominal $names $live_table $nominal 2.0]
     if {[llength $problems] > 0} {
-        puts stderr "settle: the bias never reached its operating point: [join $problems {, }]"
-        set settled [lindex $times end]
-    } else {
-        set settled [measure::settle_all $names $table 0.02]
+        error "the operating point missed the live state: [join $problems {, }]"
+    }
+
+    # Settle every current on its live value at the same corner and supply
+    # A current that ends outside the band never settled, and its settle time
+    # is then the whole record.
+    set settled [lindex $times 0]
+    foreach name [lrange $names 1 end] {
+        if {[catch {measure::settle_time $times [dict get $table $name] 0.02 [dict get $live $name]} time]} {
+            puts stderr "settle: $name never reached its live state: $time"
+            set settled [lindex $times end]
+            break
+        }
+        set settled [expr {max($settled, $time)}]
     }
 
     lassign [measure::read_table [file join $env(SIGNOFF_DIR) startup_por.txt]] por_names por_table

@@ -7,11 +7,20 @@
 
 .include bias_fixture.sp
 
+* Guess the live state for the operating point
+.nodeset v(xbias.nbias)=0.5 v(xbias.pbias)=0.8
+
 .option method=gear
 .tran 10n {(ramp_us+120)*1u} 0 {0.1u+ramp_us*0.9n}
 
 .control
 set num_threads=1
+
+* Solve the live state at the final supply
+op
+print i(vpixel) i(vpullup) i(vbuf) i(vdac) > startup_live.txt
+destroy all
+
 save i(vpixel) i(vpullup) i(vbuf) i(vdac) i(vsupply) i(vbias) v(por) v(vdd)
 run
 

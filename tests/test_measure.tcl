@@ -110,7 +110,7 @@ proc write_por {folder release stop} {
     }
     write_table [file join $folder startup_por.txt] {time v(por) v(vdd)} $rows
 }
-proc run_settle {name rows ramp_us {release 60e-6} {final 10e-9}} {
+proc run_settle {name rows ramp_us {release 60e-6} {final 10e-9} {live 10e-9}} {
     global root scratch env
     set folder [file join $scratch $name]
     file mkdir $folder
@@ -118,6 +118,11 @@ proc run_settle {name rows ramp_us {release 60e-6} {final 10e-9}} {
         set scaled [lmap row $rows {list [lindex $row 0] [expr {[lindex $row 1] * $final}] -1.28e-6 4.8e-6 100e-9}]
         write_table [file join $folder startup_currents.txt] {time i(vdac) i(vpixel) i(vpullup) i(vbuf)} $scaled
         write_por $folder $release [lindex $rows end 0]
+    }
+    if {$live ne ""} {
+        set handle [open [file join $folder startup_live.txt] w]
+        puts $handle "i(vpixel) = -1.28e-06\ni(vpullup) = 4.8e-06\ni(vbuf) = 1e-07\ni(vdac) = $live"
+        close $handle
     }
     set env(SIGNOFF_DIR) $folder
     set env(SIGNOFF_RAMP_US) $ramp_us
@@ -148,6 +153,22 @@ lassign [run_settle high_por $fast 10 200e-6] code output
 report "por that never falls prints no por figures" \
     [expr {$code == 0 && [figure $output por_margin_us] eq "nan" && [string match "*never falls*" $output]
            && [figure $output settle_us] < 20}] $output
+lassign [run_settle off_live $fast 10 60e-6 11e-9] code output
+report "bias ending 10% off its live state reads as never settled" \
+    [expr {$code == 0 && [figure $output settle_us] == 120 && [string match "*never reached its live state*" $output]}] $output
+set near_live [exponential 0 10e-6 1.0 0.0 120e-6 0.1e-6]
+lassign [run_settle near_live $near_live 10 60e-6 10.1e-9] code output
+near "bias ending 1% high settles on its live value" [figure $output settle_us] [expr {10 * log(10.1 / 0.3)}] 0.02
+lassign [run_settle live_off_nominal $fast 10 60e-6 30e-9 30e-9] code output
+report "live state off its design value fails" [expr {$code != 0 && [string match "*missed the live state*" $output]}] $output
+lassign [run_settle no_live $fast 10 60e-6 10e-9 ""] code output
+report "missing live state fails" [expr {$code != 0 && [string match "*no file*" $output]}] $output
+set handle [open [file join $scratch no_live startup_live.txt] w]
+puts $handle "i(vdac) = lots"
+close $handle
+set env(SIGNOFF_DIR) [file join $scratch no_live]
+report "garbled live state fails" [expr {[catch {exec tclsh [file join $root benches settle.tcl] 2>@1} output] == 1
+    && [string match "*not a name = number*" $output]}] $output
 lassign [run_settle missing "" 10] code output
 report "missing record fails" [expr {$code != 0 && [string match "*no data file*" $output]}] $output
 lassign [run_settle badramp $early abc] code output
@@ -214,6 +235,21 @@ puts $handle "i(a) lots"
 close $handle
 fails "garbled pair" {measure::read_pairs $path} "*not a name and a number*"
 fails "missing pairs file" {measure::read_pairs [file join $scratch none.txt]} "*no file*"
+
+puts "read_printed"
+set path [file join $scratch printed.txt]
+set handle [open $path w]
+puts $handle "i(a) = 1.5e-09\ni(b) = -2.0e-06"
+close $handle
+report "printed values" [expr {[measure::read_printed $path] eq {i(a) 1.5e-09 i(b) -2.0e-06}}] [measure::read_printed $path]
+set handle [open $path w]
+puts $handle "i(a) = 1.5e-09\nError: no such vector"
+close $handle
+fails "printed error line" {measure::read_printed $path} "*line 2*"
+set handle [open $path w]
+close $handle
+fails "empty printed file" {measure::read_printed $path} "*no values*"
+fails "missing printed file" {measure::read_printed [file join $scratch none.txt]} "*no file*"
 
 puts "log_crossing"
 set xs {}
