@@ -15,11 +15,16 @@ GASPIX power-up in continuous mode, capture every 5 us
 .param trim_code = 13
 .param trim_test_level = 0
 .param lit0 = 10n lit1 = 10n dark0 = 100p dark1 = 100p tstep = 1
-.param ramp = 10u
+.param ramp_us = 10
+.param ramp = {ramp_us*1u}
 .param period = 5u
-.param stop = 160u
+.param first_capture = {max(period, ramp - period)}
+.param stop = {ramp + 150u}
+.param max_step = {max(50n, ramp / 1000)}
 .csparam period = {period}
+.csparam first_capture = {first_capture}
 .csparam stop = {stop}
+.csparam max_step = {max_step}
 * supply ramps from 0
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 .include macro.sp
@@ -34,23 +39,27 @@ rreset reset_source pix_rst 1k
 vrst_n rst_n_source 0 pwl(0 0 {ramp} 0 {ramp + 2n} {vdd})
 rrst_n rst_n_source rst_n 1k
 
-* capture high for 0.5 us every period
-vcapture capture_source 0 pulse(0 {vdd} {period} 2n 2n {0.5u - 2n} {period})
+* Capture high for 0.5 us every period
+* The logic is held in reset until the ramp ends, so a slow ramp starts the
+* captures one period before its end.
+vcapture capture_source 0 pulse(0 {vdd} {first_capture} 2n 2n {0.5u - 2n} {period})
 rcapture capture_source capture 1k
 
 .control
 set num_threads=1
 save por pd_ref row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid
-tran 50n $&stop
+* Cap the step at the print step on a fast ramp, and let it grow on a slow one
+tran 50n $&stop 0 $&max_step
 
 let half = supply_voltage / 2
 let false_captures = 0
 let exact_captures = 0
 let first_exact_us = -1
+let end_miss = 1
 let unread = 0
 
 * Read each capture 0.5 us after its falling edge
-let read_time = period + 1u
+let read_time = first_capture + 1u
 while read_time lt stop
   let row_code = 0
   let col_code = 0
@@ -74,6 +83,7 @@ while read_time lt stop
   meas tran level find v(valid) at=$&read_time
   let unread = unread + (level lt -0.5)
   let exact = (row_code eq row_expected) * (col_code eq col_expected)
+  let end_miss = 1 - exact * (level gt half)
   if level gt half
     if exact gt 0
       let exact_captures = exact_captures + 1
@@ -99,6 +109,7 @@ else
   echo "false_captures = $&false_captures"
 end
 echo "exact_captures = $&exact_captures"
+echo "end_miss = $&end_miss"
 echo "first_exact_us = $&first_exact_us"
 echo "por_fall_us = $&por_fall_us"
 .endc

@@ -16,11 +16,11 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Continuous mode at ss, 1.62 V, 0 C. The anodes sit at Voc(100 pA) = 0.375 V while pd_ref rises from 0 V on 1 nA for 45 to 72 us, so every comparator fires and a capture reports codes 7 and 7 with valid high.
      - Critical
      - bias_generator gives ``por``, high until at least 2 us after the bias settles. trim_dac adds about 100 nA onto pd_ref while ``por`` or ``trim_test`` is high, so pd_ref starts above vth and relaxes down to it. ``por`` also holds the centroid logic clear, because the boost comes up with the same bias as the comparators. An early capture then misses the spot.
-     - ``powerup`` bench, project row ``powerup`` (false captures 0) at ss_cold. The bench also prints the first exact capture time.
+     - ``powerup`` bench on 10 us and 1 ms ramps at every corner, project rows ``powerup`` (false captures 0) and ``powerup_read`` (the last capture reads the lit spot exactly). The bench also prints the first exact capture time.
    * - R2
      - A weak-inversion beta multiplier settles 200 to 450 us before a 1 ms ramp ends, so a settle time counted from the ramp end is negative and fails a lone maximum.
      - Major
-     - Settled means every bias output current stays within 2% of its value at the end of the run. ``settle_after_ramp_us`` is max(0, settled time minus ramp end).
+     - Settled means every bias output current stays within 2% of its live-state value, from an operating point at the same corner and final supply. ``settle_after_ramp_us`` is max(0, settled time minus ramp end).
      - ``startup`` bench at ``ramp_us`` = 10 and 1000, rows ``startup`` and ``startup_slow``. ``tests/test_measure.tcl`` feeds records that settle 100 us before and 5 us after the ramp end, and a missing record.
    * - R3
      - Capture at 15 us with codes registered on its falling edge reports after 15 us, and a read at the rising edge sees the reset codes.
