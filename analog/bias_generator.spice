@@ -38,7 +38,7 @@ xr8 r7 vss vss sky130_fd_pr__res_high_po w=0.35 l=105
 * negative Pclm at L = 20 um for this width.
 xstart pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkill kick nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; beats the leaker above a tenth of the core current
-xleak1 leak1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long stack keeps the leak weak against xkill
+xleak1 leak1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; about 144 nA at tt, weak against xkill
 xleak2 leak2 vss leak1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xleak3 leak3 vss leak2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xleak4 leak4 vss leak3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -143,17 +143,26 @@ xkickn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 xlowhold kickb lowsup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Branch imbalance detector
-* A charge drawn from pbias surges the PMOS branch long before nbias
-* follows, which the kick never sees. Three stacked PMOS copies give about
-* 22 nA against four nbias units, so surge stays low unless the PMOS branch
-* runs near twice the NMOS branch.
+* A charge drawn from pbias surges the PMOS branch, which the kick never
+* sees. Three stacked PMOS copies give about 22 nA against four nbias units,
+* so surge stays low unless the PMOS branch runs near 1.6 times the NMOS
+* branch. The units see nbias through an RC of about 0.1 us, because nbias
+* follows a surge within 50 ns and hid a 0.3 pC hit at ss with low-resistance
+* poly.
 xsurgep1 surgep1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsurgep2 surgep2 pbias surgep1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsurgep3 surge pbias surgep2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsurgen1 surge nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsurgen2 surge nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsurgen3 surge nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsurgen4 surge nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurger1 nbias surger1 vss sky130_fd_pr__res_high_po w=0.35 l=105
+xsurger2 surger1 surger2 vss sky130_fd_pr__res_high_po w=0.35 l=105
+xsurger3 surger2 surger3 vss sky130_fd_pr__res_high_po w=0.35 l=105
+xsurger4 surger3 surger4 vss sky130_fd_pr__res_high_po w=0.35 l=105
+xsurger5 surger4 surger5 vss sky130_fd_pr__res_high_po w=0.35 l=105
+xsurger6 surger5 surgegate vss sky130_fd_pr__res_high_po w=0.35 l=105
+xsurgecap surgegate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xsurgen1 surge surgegate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurgen2 surge surgegate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurgen3 surge surgegate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsurgen4 surge surgegate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsurgehold kickb surge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Power-on delay

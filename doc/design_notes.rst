@@ -49,13 +49,16 @@ Hysteresis disturbing every bias output
    Switching the drain of nbias sinks with ``por`` kicked nbias by about 1 mV at release, which pushed ``settle_us`` to 1045 us at tt. The hysteresis now switches the comparator's pull-down at its source.
 
 A bias that collapsed after ``por`` fell never restarted
-   The leaker that drives the kick was gated by ``por``, so once ``por`` fell nothing could restart the core. A 1 pC hit (10 uA for 100 ns drawn from nbias at 150 us, 10 us ramp) pulled nbias to -0.28 V, and 145 us later the pixel tails carried 4.6 nA of 1.254 uA with ``por`` still low (``upset``, tt, first version of the bench). A 0.3 pC hit recovered on its own, but the pixel tails sat near 15% for about 10 us with ``por`` low. The leaker's gates now sit at vss, so the kick stays armed and only the core's own current through ``xkill`` holds it off. The leaker draws 144 nA at tt (87 to 216 nA from 1.6 to 2.0 V) through ``xkill`` in triode, which leaves the kick node near 11 mV. A kick also pulls ``kickb`` low, which asserts ``por`` again and restarts its delay.
+   The leaker that drives the kick was gated by ``por``, so once ``por`` fell nothing could restart the core. A 1 pC hit (10 uA for 100 ns drawn from nbias at 150 us, 10 us ramp) pulled nbias to -0.28 V, and 145 us later the pixel tails carried 4.6 nA of 1.254 uA with ``por`` still low (``upset``, tt, first version of the bench). A 0.3 pC hit recovered on its own, but the pixel tails sat near 15% for about 10 us with ``por`` low. The leaker's gates now sit at vss, so the kick stays armed and only the core's own current through ``xkill`` holds it off. The leaker draws 144 nA at tt (87 to 216 nA from 1.6 to 2.0 V) through ``xkill`` in triode, which leaves the kick node near 11 mV. A kick also pulls ``kickb`` low, which asserts ``por`` again and restarts its delay. The leaker and the imbalance detector below add about 0.17 uA, which raises the power with spot 5 lit from 6.55 to 6.96 uW (``frame``, tt).
 
 Buffered kick fired in a loop
    A first fix sensed the core with two 10 nA units against the leaker and buffered the kick to full swing. The leaker turned out to carry 144 nA, not a few nA, so two units could never hold it off. The kick fired every few microseconds with the bias 10 to 80 times high (``upset``, tt). The kick is the leaker against the W=20 L=0.5 ``xkill`` again, as at power-up.
 
 Charge drawn from pbias missed by ``por``
    A 1 pC hit drawn from pbias surges every output up to 30 times for a few hundred nanoseconds, and the outputs stay more than 2% off for about 4.5 us (``upset``, tt). The core never collapses, so the kick never fires, and ``por`` stayed low. A branch imbalance detector now compares three stacked PMOS copies on pbias (about 22 nA) with four nbias units and pulls ``kickb`` low when the PMOS branch runs near twice the NMOS branch. A hit drawn from nbias trips it too.
+
+Imbalance detector blind to a small surge at a crossing
+   At ss and 0 C with low-resistance poly (1.62 V), a 0.3 pC hit drawn from pbias left ``por`` low while the outputs were more than 2% off for 4.5 us (``upset`` on the crossings configuration, ``ss_low_passives``). nbias followed the surge within 50 ns, so the nbias units surged along with the PMOS copies, and the detector node reached only 0.57 V for about 30 ns. A stronger W=2 L=0.5 output device did not help. The nbias units now see nbias through six res_high_po segments and a 100 fF cap, about 0.1 us, so they hold their old current through a surge. A 200 fF cap also worked but loaded nbias enough to stretch ``startup`` at ss_cold from 14.2 to 17.2 us. Over the nine corners of both configurations the PMOS copies carry 0.57 to 0.67 times the units' current at rest, so the detector trips near 1.6 times.
 
 ``por`` released before a surge had settled
    With the 50 fF delay cap ``por`` fell 5 us after a 1 pC hit on pbias, with the pixel tails still 3.7% high (``upset``, tt). The cap is now 98 fF, which holds ``por`` about 10 us after the last hold request. After a 10 us ramp ``por`` now falls 70 to 91 us after the ramp starts.
@@ -64,9 +67,9 @@ Charge drawn from pbias missed by ``por``
    ``por`` fell in about 4 ns, and the edge coupled through the DAC into ibias_dac. The 10 nA sink read 3.8% high for about 1 ns at each release, which counted as 0.8 ns (tt) and 1.7 ns (ff_hot) of bias out while ``por`` was low and stretched the recovery to 10.9 us (``upset``, pbias 1 pC). The output driver uses W=0.42 L=4 devices, so ``por``'s edges take about 66 ns and the step stays under 2%. The logic that takes ``por`` must accept a slow edge (a Schmitt input or a buffer in the standard-cell flow).
 
 How the upset rows judge a hit
-   The ``upset`` bench runs the startup fixture with its real loads, releases ``por`` after a 10 us ramp and draws 0.3 or 1 pC from nbias or from pbias at 150 us. Each hit is a current pulse with 10 ns edges behind 10 Gohm and 5 fF. ``benches/upset.tcl`` reads the four bias currents of the startup bench. ``recover_us`` is the time from the hit until every current stays within 2% of its value just before the hit, and a current that ends outside counts as the whole 60 us after the hit. ``unguarded_us`` is the time during which any current is more than 2% off while ``por`` is below half the supply, counted from 0.5 us after the hit. Because ``por`` holds the centroid logic clear, ``valid`` can only rise while ``por`` is low, so an unguarded time of 0 means that no capture can report ``valid`` while the bias is out. The 2% band is the settling band of the startup rows. The 0.5 us covers the detection, which takes 0.06 to 0.34 us. In 0.5 us pd_ref loses at most 5 mV even with no DAC current at all (1 nA of diode current from 100 fF), which moves the trip point by under 20%, inside the margin of the trip row. A whole-macro run with captures was not chosen, because it would judge one spot at a few capture times, while the current record covers every moment after the hit.
+   The ``upset`` bench runs the startup fixture with its real loads, releases ``por`` after a 10 us ramp and draws 0.3 or 1 pC from nbias or from pbias at 150 us. Each hit is a current pulse with 10 ns edges behind 10 Gohm and 5 fF. ``benches/upset.tcl`` reads the four bias currents of the startup bench. ``recover_us`` is the time from the hit until every current stays within 2% of its value just before the hit, and a current that ends outside counts as the whole 60 us after the hit. ``unguarded_us`` is the time during which any current is more than 2% off while ``por`` is below half the supply, counted from 0.5 us after the hit. Because ``por`` holds the centroid logic clear, ``valid`` can only rise while ``por`` is low, so an unguarded time of 0 means that no capture can report ``valid`` while the bias is out. The 2% band is the settling band of the startup rows. The 0.5 us covers the detection, which takes 0.06 to 0.36 us. In 0.5 us pd_ref loses at most 5 mV even with no DAC current at all (1 nA of diode current from 100 fF), which moves the trip point by under 20%, inside the margin of the trip row. A whole-macro run with captures was not chosen, because it would judge one spot at a few capture times, while the current record covers every moment after the hit.
 
-   .. list-table:: ``signoff sim signoff/gaspix.toml upset`` at each corner, final design
+   .. list-table:: ``signoff sim signoff/gaspix.toml upset --corner tt,ss_cold,ff_hot``, final design
       :header-rows: 1
 
       * - Hit
@@ -76,31 +79,31 @@ How the upset rows judge a hit
         - unguarded_us
         - por_rise_us
       * - 0.3 pC from nbias
-        - 6.08
-        - 6.11
-        - 5.67
+        - 6.13
+        - 5.56
+        - 5.81
         - 0 at every corner
-        - 0.15 to 0.34
+        - 0.15 to 0.36
       * - 1 pC from nbias
-        - 5.36
-        - 5.55
-        - 5.25
+        - 4.50
+        - 5.41
+        - 5.18
         - 0 at every corner
-        - 0.14 to 0.26
+        - 0.14 to 0.28
       * - 0.3 pC from pbias
-        - 6.15
-        - 6.55
-        - 5.67
+        - 6.44
+        - 6.89
+        - 5.90
         - 0 at every corner
         - 0.09 to 0.12
       * - 1 pC from pbias
-        - 6.23
-        - 6.74
-        - 5.77
+        - 6.55
+        - 7.12
+        - 6.03
         - 0 at every corner
-        - 0.06 to 0.08
+        - 0.06 to 0.09
 
-   The rows run at tt and ss_cold. Charge pushed into nbias or pbias is not run.
+   The rows run at tt and ss_cold. On the six corners of the crossings configuration the same runs recover in 3.1 to 8.4 us with nothing unguarded. Charge pushed into nbias or pbias is not run.
 
 Trim DAC and threshold buffer
 -----------------------------
