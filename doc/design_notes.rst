@@ -55,7 +55,7 @@ Buffered kick fired in a loop
    A first fix sensed the core with two 10 nA units against the leaker and buffered the kick to full swing. The leaker turned out to carry 144 nA, not a few nA, so two units could never hold it off. The kick fired every few microseconds with the bias 10 to 80 times high (``upset``, tt). The kick is the leaker against the W=20 L=0.5 ``xkill`` again, as at power-up.
 
 Charge drawn from pbias missed by ``por``
-   A 1 pC hit drawn from pbias surges every output up to 30 times for a few hundred nanoseconds, and the outputs stay more than 2% off for about 4.5 us (``upset``, tt). The core never collapses, so the kick never fires, and ``por`` stayed low. A branch imbalance detector now compares three stacked PMOS copies on pbias (about 22 nA) with four nbias units and pulls ``kickb`` low when the PMOS branch runs near twice the NMOS branch. A hit drawn from nbias trips it too.
+   A 1 pC hit drawn from pbias surges every output up to 30 times for a few hundred nanoseconds, and the outputs stay more than 2% off for about 4.5 us (``upset``, tt). The core never collapses, so the kick never fires, and ``por`` stayed low. A branch imbalance detector now compares three stacked PMOS copies on pbias (about 22 nA) with four nbias units and pulls ``kickb`` low when the PMOS branch runs near 1.6 times the NMOS branch. A hit drawn from nbias trips it too.
 
 Imbalance detector blind to a small surge at a crossing
    At ss and 0 C with low-resistance poly (1.62 V), a 0.3 pC hit drawn from pbias left ``por`` low while the outputs were more than 2% off for 4.5 us (``upset`` on the crossings configuration, ``ss_low_passives``). nbias followed the surge within 50 ns, so the nbias units surged along with the PMOS copies, and the detector node reached only 0.57 V for about 30 ns. A stronger W=2 L=0.5 output device did not help. The nbias units now see nbias through six res_high_po segments and a 100 fF cap, about 0.1 us, so they hold their old current through a surge. A 200 fF cap also worked but loaded nbias enough to stretch ``startup`` at ss_cold from 14.2 to 17.2 us. Over the nine corners of both configurations the PMOS copies carry 0.57 to 0.67 times the units' current at rest, so the detector trips near 1.6 times.
