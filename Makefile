@@ -7,6 +7,7 @@ XSCHEMRC := xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPOT ?= 5
 CORNER ?= tt
+SEED_JOBS ?= 3
 
 .PHONY: all netlist rtl generated check tests signoff frame integration trip-seeds clean
 
@@ -52,6 +53,7 @@ tests: all generated build/rtl/centroid_tb.vvp
 	@grep -qx '[0-9]* passed, 0 failed' build/rtl/centroid_tb.log || { echo "tests: centroid testbench failed"; exit 1; }
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_readout.tcl
+	tclsh tests/test_seeds.tcl
 
 # Run the sign-off on every configuration
 signoff: all
@@ -80,9 +82,9 @@ integration: all
 	tclsh tools/integration_table.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')" \
 	  build/integration/tt.log build/integration/ss_cold.log build/integration/ff_hot.log
 
-# Trip bench over 30 mismatch seeds at the cold and hot ends, recorded in doc/trip_seeds.rst
+# Trip bench over 30 mismatch seeds at four corners, recorded in doc/trip_seeds.rst
 trip-seeds: all
-	tclsh tools/trip_seeds.tcl 30 $$(nproc)
+	tclsh tools/trip_seeds.tcl 30 $(SEED_JOBS)
 
 clean:
 	rm -rf build

@@ -1,9 +1,4 @@
 # Trip sweep over fixed mismatch seeds
-#
-# Runs the trip bench with mismatch at ss_cold, 0 C, 1.62 V and ff_hot, 70 C,
-# 1.98 V for seeds 1 to SAMPLES, and writes doc/trip_seeds.rst. Run from the
-# project root after `make`:
-#   tclsh tools/trip_seeds.tcl SAMPLES JOBS
 
 if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 0]] || ![string is integer -strict [lindex $argv 1]]} {
     puts stderr "usage: tclsh tools/trip_seeds.tcl SAMPLES JOBS"
@@ -11,23 +6,42 @@ if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 0]] || ![s
 }
 lassign $argv samples jobs
 set root [pwd]
+source [file join $root tools seed_summary.tcl]
 set work [file join $root build trip_seeds]
 file delete -force $work
 file mkdir $work
-set cases {{ss_cold 0 1.62} {ff_hot 70 1.98}}
+
+# Each case: configuration, corner, sweep temperature and supply
+set cases {
+    {signoff/gaspix.toml ss_cold 0 1.62}
+    {signoff/gaspix.toml ff_hot 70 1.98}
+    {crossings/crossings.toml ss_low_passives 0 1.62}
+    {crossings/crossings.toml ff_high_passives 70 1.62}
+}
 
 # Get each corner's header and cells from one nominal trip run
 set scripts {}
+set nominal [dict create]
 foreach case $cases {
-    lassign $case corner temp vdd
-    puts "trip_seeds: nominal trip run at $corner"
-    if {[catch {exec signoff sim signoff/gaspix.toml trip --corner $corner --out [file join $work nominal_$corner] 2>@1} output]} {
+    lassign $case config corner temp vdd
+    puts "trip_seeds: nominal trip run at $corner, $temp C, $vdd V"
+    set out [file join $work nominal_$corner]
+    if {[catch {exec signoff sim $config trip --corner $corner --at temp=$temp --at vdd=$vdd -j 1 --out $out 2>@1} output]} {
         puts stderr "trip_seeds: signoff sim failed at $corner:\n$output"
         exit 1
     }
-    set source [glob -nocomplain -directory [file join $work nominal_$corner spec trip] "${corner}_temp_${temp}_vdd_$vdd"]
-    if {$source eq "" || ![file exists [file join $source header.spice]]} {
-        puts stderr "trip_seeds: no run folder for $corner at $temp C and $vdd V"
+    set folders [glob -nocomplain -types d -directory [file join $out spec trip] "${corner}_temp_*"]
+    if {[llength $folders] != 1 || ![file exists [file join [lindex $folders 0] header.spice]]} {
+        puts stderr "trip_seeds: no single run folder for $corner at $temp C and $vdd V"
+        exit 1
+    }
+    set source [lindex $folders 0]
+    if {[catch {
+        set handle [open [file join $source command.log] r]
+        dict set nominal $corner [seeds::read_log [read $handle]]
+        close $handle
+    } message]} {
+        puts stderr "trip_seeds: nominal run at $corner: $message"
         exit 1
     }
     set handle [open [file join $source header.spice] r]
@@ -35,6 +49,10 @@ foreach case $cases {
     close $handle
     if {![regexp {\.param MC_MM_SWITCH=0} $header] || ![regexp {\.option seed=\d+} $header]} {
         puts stderr "trip_seeds: the header of $corner has no mismatch switch or seed line to set"
+        exit 1
+    }
+    if {![regexp -line "^\\.temp $temp\\M" $header] || ![regexp -line "^\\.param vdd=$vdd\$" $header]} {
+        puts stderr "trip_seeds: the header of $corner is not at $temp C and $vdd V"
         exit 1
     }
 
@@ -50,7 +68,7 @@ foreach case $cases {
         set handle [open $script w]
         puts $handle "cd [list $root] && SIGNOFF_HEADER=[list [file join $folder header.spice]] SIGNOFF_NETLIST=[list [file join $folder cells.spice]] \\"
         puts $handle "  SIGNOFF_DIR=[list $folder] SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp SIGNOFF_CORNER=$corner SIGNOFF_SEED=$seed \\"
-        puts $handle "  SPICE_USERINIT_DIR=[list [file join $work nominal_$corner spice]] tclsh benches/trip.tcl > [list [file join $folder trip.log]] 2>&1"
+        puts $handle "  SPICE_USERINIT_DIR=[list [file join $out spice]] tclsh benches/trip.tcl > [list [file join $folder trip.log]] 2>&1"
         close $handle
         lappend scripts $script
     }
@@ -67,10 +85,9 @@ catch {exec xargs -P $jobs -n 1 sh < $list 2>@1} output
 # Collect the trip points and codes
 set table {}
 foreach case $cases {
-    lassign $case corner temp vdd
-    set trips {}
-    set codes {}
-    set failures 0
+    lassign $case config corner temp vdd
+    set found {}
+    set failed {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
         set log [file join $work ${corner}_seed_$seed trip.log]
         set text ""
@@ -79,28 +96,19 @@ foreach case $cases {
             set text [read $handle]
             close $handle
         }
-        if {[regexp -line {^trip_na = (\S+)$} $text -> trip] && [regexp -line {^trim_code = (\S+)$} $text -> code]} {
-            lappend trips $trip
-            lappend codes $code
+        if {[catch {seeds::read_log $text} result]} {
+            lappend failed $seed
+            puts stderr "trip_seeds: $corner seed $seed: $result, see $log"
         } else {
-            incr failures
-            puts stderr "trip_seeds: $corner seed $seed gave no trip point, see $log"
+            lappend found [list $seed {*}$result]
         }
     }
-    if {[llength $trips] < 2} {
-        puts stderr "trip_seeds: too few trip points at $corner"
+    if {[catch {seeds::summarize $found $failed {2 29} {0.6 1.6}} summary]} {
+        puts stderr "trip_seeds: $corner: $summary"
         exit 1
     }
-    set count [llength $trips]
-    set mean [expr {[tcl::mathop::+ {*}$trips] / double($count)}]
-    set sum 0.0
-    foreach trip $trips {
-        set sum [expr {$sum + ($trip - $mean) ** 2}]
-    }
-    set sigma [expr {sqrt($sum / ($count - 1))}]
-    lappend table [list $corner $temp $vdd $count $failures $mean $sigma \
-        [tcl::mathfunc::min {*}$trips] [tcl::mathfunc::max {*}$trips] \
-        [tcl::mathfunc::min {*}$codes] [tcl::mathfunc::max {*}$codes]]
+    puts "trip_seeds: $corner codes [dict get $summary low_code] to [dict get $summary high_code], [llength [dict get $summary misses]] misses"
+    lappend table [list $corner $temp $vdd $summary]
 }
 
 # Write the document
@@ -112,21 +120,41 @@ set handle [open doc/trip_seeds.rst w]
 puts $handle "Trip photocurrent over mismatch seeds"
 puts $handle "====================================="
 puts $handle ""
-puts $handle "This page is generated by ``tools/trip_seeds.tcl`` from ``make trip-seeds`` at commit $commit. Edit the generator, not this page."
+puts $handle "This page is generated by ``tools/trip_seeds.tcl`` from ``make trip-seeds`` ($samples seeds a corner, $jobs jobs) at commit $commit. Edit the generator, not this page."
 puts $handle ""
-puts $handle "Each sample is one run of the trip bench with device mismatch on and its own seed (1 to $samples): the trim search at 27 C and 1.8 V on that sample, then the sweep of all 64 photocurrents at the stated supply and temperature. The trip row of the specification asks for 0.6 to 1.6 nA. The table gives the array-mean trip point in nA. Figures come from the schematic with estimated wire loads."
+puts $handle "Each sample is one run of the trip bench with device mismatch on and its own seed (1 to $samples): the trim search at 27 C and 1.8 V on that sample, then the sweep of all 64 photocurrents at the stated supply and temperature. The ss_low_passives and ff_high_passives corners come from the crossing configuration. The trip row of the specification asks for 0.6 to 1.6 nA, and the trim_code row asks for codes 2 to 29. The table gives the array-mean trip point in nA, and the nominal column gives the code and trip point of the same corner without mismatch. Figures come from the schematic with estimated wire loads."
 puts $handle ""
 puts $handle ".. list-table::"
 puts $handle "   :header-rows: 1"
 puts $handle ""
-puts $handle "   * - Corner\n     - Samples\n     - Failed runs\n     - Mean\n     - Sigma\n     - Mean - 3 sigma\n     - Mean + 3 sigma\n     - Least\n     - Greatest\n     - Trim codes"
+puts $handle "   * - Corner\n     - Nominal\n     - Samples\n     - Failed runs\n     - Mean\n     - Sigma\n     - Mean - 3 sigma\n     - Mean + 3 sigma\n     - Least\n     - Greatest\n     - Trim codes"
+set misses {}
 foreach row $table {
-    lassign $row corner temp vdd count failures mean sigma least greatest low_code high_code
-    puts $handle "   * - $corner, $temp C, $vdd V\n     - $count\n     - $failures"
-    foreach value [list $mean $sigma [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}] $least $greatest] {
+    lassign $row corner temp vdd summary
+    lassign [dict get $nominal $corner] nominal_code nominal_trip
+    puts $handle "   * - $corner, $temp C, $vdd V\n     - [format {code %d, %.3f} $nominal_code $nominal_trip]\n     - [dict get $summary count]\n     - [dict get $summary failed]"
+    set mean [dict get $summary mean]
+    set sigma [dict get $summary sigma]
+    foreach value [list $mean $sigma [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}] [dict get $summary least] [dict get $summary greatest]] {
         puts $handle "     - [format %.3f $value]"
     }
-    puts $handle "     - $low_code to $high_code"
+    puts $handle "     - [dict get $summary low_code] to [dict get $summary high_code]"
+    foreach miss [dict get $summary misses] {
+        lappend misses "$corner: $miss"
+    }
+}
+puts $handle ""
+puts $handle "Misses"
+puts $handle "------"
+puts $handle ""
+if {[llength $misses] == 0} {
+    puts $handle "Every run gave a trip point, every code lies within 2 to 29 and every trip point within 0.6 to 1.6 nA."
+} else {
+    puts $handle "These runs failed or fall outside a limit:"
+    puts $handle ""
+    foreach miss $misses {
+        puts $handle "- $miss"
+    }
 }
 close $handle
 puts "trip_seeds: wrote doc/trip_seeds.rst"
