@@ -11,7 +11,7 @@ GASPIX frame: reset release with the spot lit, codes after capture
 .include photodiode.sp
 
 .param spot = 5
-.param trim_code = 13
+.param trim_code = 14
 .param trim_test_level = 0
 .param lit = 10n
 .param lit0 = {lit} lit1 = {lit} dark0 = 100p dark1 = 100p tstep = 1

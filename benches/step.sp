@@ -11,7 +11,7 @@ GASPIX step: background settled, spot stepped to 10 nA, every line watched
 .include photodiode.sp
 
 .param spot = 5
-.param trim_code = 13
+.param trim_code = 14
 .param trim_test_level = 0
 .param tstep = 1u
 .param lit0 = 100p lit1 = 10n dark0 = 100p dark1 = 100p

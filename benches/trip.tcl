@@ -55,8 +55,13 @@ proc write_deck {name parameters control} {
 }
 
 # Copy signoff's ngspice init without its HSPICE mode, under which nearly every
-# point of these DC sweeps falls back to gmin stepping and runs four times slower.
-# The trip point is the same to four digits in both modes (tt, 27 C, 1.8 V).
+# point of these DC sweeps falls back to gmin stepping and a run takes 180 to
+# 310 CPU-seconds instead of about 35. The mode moves the ss and ff models, so
+# the figures differ from signoff's other benches at those corners. One run at
+# each corner's own supply and temperature gave, without and with the mode:
+#   tt, 27 C, 1.8 V        code 14 and 14, trip 1.059 and 1.059 nA
+#   ss_cold, 0 C, 1.62 V   code 16 and 16, trip 0.9461 and 0.954 nA (-0.8%)
+#   ff_hot, 70 C, 1.98 V   code 10 and 11, trip 1.184 and 1.202 nA (-1.5%)
 set init_folder [file join $folder spiceinit]
 file mkdir $init_folder
 set init_lines {"set num_threads=1"}
