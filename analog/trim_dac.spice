@@ -73,7 +73,7 @@ Xfixed31 fixed ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29
 Xfixed32 fixed ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfixed_switch sum vss fixed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bulk at vdd, because the sum sits above a dumped cell
 
-* bit 0, 1 units
+* bit 0, 1 unit
 Xbit0_1 cell0 ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbit0_sum sum trim0_b cell0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbit0_dump vss trim0 cell0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -88,7 +88,28 @@ False full-array spot at the end of the supply ramp
    With the logic released from reset at the end of the 10 us ramp, the first capture returned codes 7 and 7 with ``valid`` high (``powerup``, ss_cold). The bias and with it the boost were not up yet, so pd_ref still sat below the anodes and every comparator fired. The boost alone can't cover this window, because it comes up with the same bias as the comparators. ``por`` now also holds the centroid logic clear, so a capture before the bias has settled reports neither ``valid`` nor ``no_sun``.
 
 Trim range used up under mismatch
-   Over 30 mismatch seeds the trim search chose codes 2 to 31 at ss_cold and 0 to 24 at ff_hot (``make trip-seeds``), so a few parts sit at the end of the trim range, although every array-mean trip point stays inside 0.8 to 1.35 nA. The units run in weak inversion, where a gate offset of 3 mV moves the current by about 9%. The DAC's follower pair (20 um2), divider copy (8 um2) and output mirror (4 um2) set its global gain and need more area. This is open.
+   Over 30 mismatch seeds the trim search chose codes 2 to 31 at ss_cold and 0 to 24 at ff_hot (``make trip-seeds`` at commit 52ad4eb), and at the passive crossings it chose code 4 (ss_low_passives) and 22 (ff_high_passives) without mismatch, so parts at the crossings could not be trimmed. To split the spread, one ngspice process a seed solved the operating point of the bias generator and the DAC at code 13, tt, 27 C, with ``trim_test`` high (30 seeds, exploration decks not kept). The old DAC's gain from ibias_dac to iref_test had a sigma of 12.2% with an ideal 10 nA feed. Its low-Vt follower pair (20 um2 at 10.9 mV um), its output mirror (4 um2) and its divider copy (8 um2) set that gain, and the weak-inversion units turn each millivolt of offset into about 3% of current. The bias generator's ibias_dac had a sigma of 9.5% by itself.
+
+Trim range budget
+   Codes 2 to 29 give 34 to 61 units, a current ratio of 1.79. At 27 C and 1.8 V the bias generator gives 12.98 nA on ibias_dac at ss_low_passives and 8.17 nA at ff_high_passives, a ratio of 1.59 that comes from the poly resistor, and the rebuilt DAC's gain differs by only 0.6% between the two (operating point at code 13, one step before the final reference count). The crossings therefore use 1.61 of the 1.79 (``dac`` bench at 27 C and 1.8 V through the crossing configuration: 27.9 and 17.4 pA a unit). Centred, that leaves about 5% on either side for mismatch and for half a step of quantisation. Thirty seeds reach about 2.1 sigma on either side, so the total sigma of the DAC's output current must stay near 2.3% for every code to stay within 2 to 29. The rebuilt DAC's own share is 2.4% (code 14, tt, 30 seeds, ideal 10 nA feed), about 1 code at 1 sigma and 3 codes at 3 sigma. The bias generator's 9.5% is four times the whole budget, because ibias_dac comes from one W=1 L=4 sink mirrored from nbias (about 1.7 mV of threshold sigma) and the core's W=4 L=4 PMOS pair moves the core current as well. With it the DAC's output current has a sigma of 10.0% (30 seeds, tt), against 15% before. The trim range can't cover the crossings under mismatch until the bias generator's DAC sink and core pair are enlarged. This is open and stays in ``signoff/pending`` with the figures of ``doc/trip_seeds.rst``.
+
+DAC rebuilt without follower and divider
+   The units are now W=1 L=4, and 29 of them form the reference diode on ibias_dac, which is also the gate bus of the 63 switched units, so no buffer offset enters the gain. The summed current (about 14 nA at code 14) flows into 16 high-Vt W=3 L=20 devices with their gates at vss and their bulks at vdd, and one of them feeds the output. The sum node carries no gate capacitance and settles on the whole sum current, so the split can be large (60 um2 a device) without slowing the output. The step is (10 nA / 29) / 16, about 21.7 pA at tt. ``dac_error`` is 0.18 to 0.19 LSB and ``dac_settle`` 0.9 to 1.5 us (``dac``, every corner), against 0.31 to 0.35 LSB and 4.8 to 6.7 us before. The boost now flows all the time, so the block draws its 80 to 217 nA even after ``por`` falls.
+
+Trim range centred on the crossings
+   The first split, 32 reference units and 16 split devices, trimmed to code 18.6 at tt and 7.4 and 31.4 at the passive crossings (``dac`` bench at 27 C and 1.8 V, codes read off the linear fit), off the top of the range. With 29 reference units the crossings sit at 3.7 and 25.4 and tt at 13.9. The ratio steps of the two counts (about 3%) leave the low side with 4.9% of margin and the high side with 6.3%. The trim search now picks code 14 at tt, 16 at ss_cold and 10 at ff_hot (``trip``), and the frame and step benches run at code 14. The powerup bench still sets code 13, one step low, which only makes pd_ref settle nearer its start.
+
+Switch wells forward-biased by the sum node
+   With the steering switches' wells on their cell nodes, the split held the sum near 1.1 V above a dumped cell at about 0.4 V, so the off switch's drain junction was forward-biased into the cell. Code 0 gave 0.41 nA for 0.94 nA and ``dac_error`` was 20.9 LSB at ff_hot and 1.7 LSB at tt. Every switch well is now at vdd.
+
+Boost switched on the gate bus
+   The first rebuild switched the boost mirror, ten W=4 L=0.5 copies on ibias_dac, and pulled boost_b up with copies on the same bus. Turning the boost off kicked ibias_dac by 3 mV, which recovered on 10 nA over about 15 us, and ``dac_settle`` read 17.7 to 23.5 us (``dac``, every corner). The boost now flows all the time and is steered to pd_ref or to a diode-connected NMOS that holds boost_source near the level it has on pd_ref, and boost_b is pulled up by a stack of four W=0.42 L=15 devices with their gates at vss. Thirteen copies give 80 to 217 nA of boost (ss_cold to ff_hot).
+
+Boost steering broke before it made
+   With the dump switch driven from boost_b through an inverter, the pd_ref switch let go as boost_b rose while the dump was still off, so boost_source jumped from 1.1 to 1.62 V and ibias_dac's current rose 2.4% for 0.25 us at ``por`` release. ``startup`` then counted the bias as settled only at ``por`` release (75.2 us at tt, ``por_margin`` -0.28 us). The dump is now driven from ``por`` and ``trim_test`` through a NOR, so it takes the boost at once and boost_b lets go of pd_ref afterwards.
+
+Dump edge spiking ibias_dac
+   The NOR's fast edge on the dump gate put a 5 ns spike of -4% on ibias_dac's current at ss_cold (``startup`` 84.1 us). The inverter that drives the dump has a W=0.42 L=8 pull-down, so the dump turns on over tens of nanoseconds. ``startup`` reads 13.2 to 13.6 us and ``por_margin`` 52.0 to 119.4 us (``startup``, every corner), as before the rebuild.
 
 Benches and measurements
 ------------------------
@@ -106,7 +127,36 @@ Trip sweep broken by interleaved notes
    ngspice writes its notes to standard error, which broke the long lines of sweep data when both streams went to one log. The data now go to ``wrdata`` tables read by ``measure::read_table``.
 
 Trip bench at five CPU-minutes a run
-   Every point of the trim search and the photocurrent sweep used ``alterparam`` and ``reset`` and then a cold operating point. The trim code is now a voltage that a DC sweep steps through the 32 codes, and one light source is mirrored into every photodiode so one DC sweep moves all 64 photocurrents. signoff's init runs ngspice in its HSPICE mode, under which almost every sweep point fell back to gmin stepping (35 of 41 points, 76 s against 21 s). The trip decks run with the same init less that mode, which gives the same trip point to four digits at tt. A trip run now takes about 80 CPU-seconds.
+   Every point of the trim search and the photocurrent sweep used ``alterparam`` and ``reset`` and then a cold operating point. The trim code is now a voltage that a DC sweep steps through the 32 codes, and one light source is mirrored into every photodiode so one DC sweep moves all 64 photocurrents. signoff's init runs ngspice in its HSPICE mode, under which almost every sweep point fell back to gmin stepping (35 of 41 points, 76 s against 21 s). The trip decks run with the same init less that mode. A trip run took about 80 CPU-seconds then and takes about 35 with the rebuilt DAC.
+
+Trip bench outside the HSPICE mode
+   The trip decks run without signoff's HSPICE mode for speed, and the mode moves the ss and ff models. One trip run at each corner's own supply and temperature, without and with the mode (the mode run used a copy of the bench that keeps the init's ngbehavior line), gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code
+        - Trip point, nA
+        - Difference
+        - CPU-seconds
+      * - tt, 27 C, 1.8 V
+        - 14 and 14
+        - 1.059 and 1.059
+        - 0.0%
+        - 35 and 312
+      * - ss_cold, 0 C, 1.62 V
+        - 16 and 16
+        - 0.9461 and 0.954
+        - -0.8%
+        - 33 and 277
+      * - ff_hot, 70 C, 1.98 V
+        - 10 and 11
+        - 1.184 and 1.202
+        - -1.5%
+        - 32 and 181
+
+   The iref_test currents of the trim search differ by about 0.9% at ss_cold and ff_hot, which moves ff_hot's code by one. The mode would cost 15 trip runs of about 4 to 5 CPU-minutes in every sign-off and make the 120 runs of ``make trip-seeds`` take about 8 CPU-hours, so the bench keeps the speed-up. Its figures at ss and ff corners read up to 1.5% low against the mode, far inside the trip row's 0.6 to 1.6 nA.
 
 Comparator output is not full swing
    The pixel's OTA output rises only to about 0.95 V, near its tail node, so a crossing of vdd/2 was never found at 1.98 V. Each pixel's trip point is now where its output crosses the middle of its own swing over the sweep, which must be at least vdd/4.
