@@ -106,7 +106,7 @@ Build everything from source, run the project's tests and run `signoff run` on e
 | `make tests` | centroid testbench in Icarus, measurement tests and bench readout tests |
 | `make signoff` | `signoff run` on every configuration, which fails unless the last line is PASS or OPEN |
 | `make integration` | frames at 2, 3 and 5 nA at every corner, recorded in `doc/integration_threshold.rst` (about 6 CPU-minutes) |
-| `make trip-seeds` | the trip bench over 30 mismatch seeds at ss_cold, 0 C, 1.62 V, ff_hot, 70 C, 1.98 V, and the crossings ss_low_passives, 0 C, 1.62 V and ff_high_passives, 70 C, 1.62 V, three jobs at a time (`SEED_JOBS`), recorded in `doc/trip_seeds.rst` (about 160 CPU-minutes) |
+| `make trip-seeds` | the trip bench over 30 mismatch seeds at ss_cold, 0 C, 1.62 V, ff_hot, 70 C, 1.98 V, and the crossings ss_low_passives, 0 C, 1.62 V and ff_high_passives, 70 C, 1.62 V, three jobs at a time (`SEED_JOBS`), recorded in `doc/trip_seeds.rst` (about 40 minutes at three jobs) |
 
 ## Verification
 
