@@ -94,7 +94,7 @@ Trim range budget
    Codes 2 to 29 give 34 to 61 units, a current ratio of 1.79. At 27 C and 1.8 V the bias generator gives 12.98 nA on ibias_dac at ss_low_passives and 8.17 nA at ff_high_passives, a ratio of 1.59 that comes from the poly resistor, and the rebuilt DAC's gain differs by only 0.6% between the two (operating point at code 13, one step before the final reference count). The crossings therefore use 1.61 of the 1.79 (``dac`` bench at 27 C and 1.8 V through the crossing configuration: 27.9 and 17.4 pA a unit). Centred, that leaves about 5% on either side for mismatch and for half a step of quantisation. Thirty seeds reach about 2.1 sigma on either side, so the total sigma of the DAC's output current must stay near 2.3% for every code to stay within 2 to 29. The rebuilt DAC's own share is 2.4% (code 14, tt, 30 seeds, ideal 10 nA feed), about 1 code at 1 sigma and 3 codes at 3 sigma. The bias generator's 9.5% is four times the whole budget, because ibias_dac comes from one W=1 L=4 sink mirrored from nbias (about 1.7 mV of threshold sigma) and the core's W=4 L=4 PMOS pair moves the core current as well. With it the DAC's output current has a sigma of 10.0% (30 seeds, tt), against 15% before. Over 30 seeds (``make trip-seeds`` at commit 43d4cfb) the code has a sigma of 3.4 to 5.2 and reaches 8 to 26 at ss_cold, 3 to 19 at ff_hot, 0 to 11 at ss_low_passives (12 seeds below 2) and 15 to 31 at ff_high_passives (6 seeds above 29). Every array-mean trip point stays within 0.88 to 1.36 nA, and the mean plus and minus 3 sigma within 0.80 to 1.39 nA. The trim range can't cover the crossings under mismatch until the bias generator's DAC sink and core pair are enlarged. This is open and stays in ``signoff/pending``.
 
 DAC rebuilt without follower and divider
-   The units are now W=1 L=4, and 29 of them form the reference diode on ibias_dac, which is also the gate bus of the 63 switched units, so no buffer offset enters the gain. The summed current (about 14 nA at code 14) flows into 16 high-Vt W=3 L=20 devices with their gates at vss and their bulks at vdd, and one of them feeds the output. The sum node carries no gate capacitance and settles on the whole sum current, so the split can be large (60 um2 a device) without slowing the output. The step is (10 nA / 29) / 16, about 21.7 pA at tt, and at code 0 it is 3.11% of the current at every corner (``dac``), inside the 3.2% limit. ``dac_error`` is 0.18 to 0.19 LSB and ``dac_settle`` 0.9 to 1.5 us (``dac``, every corner), against 0.31 to 0.35 LSB and 4.8 to 6.7 us before. The array-mean trip point now spans 0.9455 to 1.192 nA over every corner, supply and temperature (``trip``), against 0.8945 to 1.257 nA, because the split has no divider whose output conductance follows the supply. The boost now flows all the time, so the block draws its 80 to 217 nA even after ``por`` falls.
+   The units are now W=1 L=4, and 29 of them form the reference diode on ibias_dac, which is also the gate bus of the 63 switched units, so no buffer offset enters the gain. The summed current (about 14 nA at code 14) flows into 16 high-Vt W=3 L=20 devices with their gates at vss and their bulks at vdd, and one of them feeds the output. The sum node carries no gate capacitance and settles on the whole sum current, so the split can be large (60 um2 a device) without slowing the output. The step is (10 nA / 29) / 16, about 21.7 pA at tt, and at code 0 it is 3.11% of the current at every corner (``dac``), inside the 3.2% limit. ``dac_error`` is 0.18 to 0.19 LSB and ``dac_settle`` 0.9 to 1.5 us (``dac``, every corner), against 0.31 to 0.35 LSB and 4.8 to 6.7 us before. The array-mean trip point now spans 0.9455 to 1.192 nA over every corner, supply and temperature (``trip``), against 0.8945 to 1.257 nA before. The boost now flows all the time, so the block draws its 80 to 217 nA even after ``por`` falls.
 
 Trim range centred on the crossings
    The first split, 32 reference units and 16 split devices, trimmed to code 18.6 at tt and 7.4 and 31.4 at the passive crossings (``dac`` bench at 27 C and 1.8 V, codes read off the linear fit), off the top of the range. With 29 reference units the crossings sit at 3.7 and 25.4 and tt at 13.9. The ratio steps of the two counts (about 3%) leave the low side with 4.9% of margin and the high side with 6.3%. The trim search now picks code 14 at tt, 16 at ss_cold and 10 at ff_hot (``trip``), and the frame and step benches run at code 14. The powerup bench still sets code 13, one step low, which only makes pd_ref settle nearer its start.
