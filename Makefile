@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 SPOT ?= 5
 CORNER ?= tt
+SEED_JOBS ?= 3
 
 .PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings clean
 
@@ -67,6 +68,7 @@ tests: all generated build/rtl/centroid_tb.vvp
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_readout.tcl
 	tclsh tests/test_map.tcl
+	tclsh tests/test_seeds.tcl
 
 # Run the sign-off on every configuration
 signoff: all
@@ -95,9 +97,9 @@ integration: all
 	tclsh tools/integration_table.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')" \
 	  build/integration/tt.log build/integration/ss_cold.log build/integration/ff_hot.log
 
-# Trip bench over 30 mismatch seeds at the cold and hot ends, recorded in doc/trip_seeds.rst
+# Trip bench over 30 mismatch seeds at four corners, recorded in doc/trip_seeds.rst
 trip-seeds: all
-	tclsh tools/trip_seeds.tcl 30 $$(nproc)
+	tclsh tools/trip_seeds.tcl 30 $(SEED_JOBS)
 
 # Frames at spots 5 and 10 over 10 mismatch seeds at the cold and hot ends, recorded in doc/frame_seeds.rst
 frame-seeds: all
