@@ -11,7 +11,7 @@ GASPIX pixel map: each pixel lit alone over the background
 
 * Every pixel sits at the background, and the lit one gets the rest of 10 nA
 .param spot = 5
-.param trim_code = 13
+.param trim_code = 14
 .param trim_test_level = 0
 .param background = 100p
 .param lit = {10n - background}

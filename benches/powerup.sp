@@ -12,7 +12,7 @@ GASPIX power-up in continuous mode, capture every 5 us
 .include photodiode.sp
 
 .param spot = 5
-.param trim_code = 13
+.param trim_code = 14
 .param trim_test_level = 0
 .param lit0 = 10n lit1 = 10n dark0 = 100p dark1 = 100p tstep = 1
 .param ramp_us = 10
