@@ -77,3 +77,68 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Minor
      - Rows with the same bench and conditions share runs, and one whole-macro transient must stay under 4 core-minutes.
      - One step run at ss_cold took 98 CPU-seconds before the first whole run (``signoff sim signoff/gaspix.toml step --corner ss_cold --at spot=5``, 5 ns print step), and the longest whole-macro transient, powerup at ss_cold, takes 103 CPU-seconds. The whole sign-off time is recorded in the README.
+
+Review of the first landed circuit
+----------------------------------
+
+The first landed circuit was reviewed the same way, as netlists and single runs at points outside the three sign-off corners, with trim code 13 unless the bench trims. Six faults were found. Each is kept below with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The buffer bench held every pixel at 1 nA. With every pixel at 10 nA the switching comparators load vth harder, and the margin was 57.2 degrees at ff_hot and 55.7 degrees at ff, 70 C, 1.62 V.
+     - Major
+     - The second stage of the threshold buffer runs at 400 nA from repeated driver and load units, which moves its output pole above the lit array's Miller load. The lit margin is 67.6 degrees at ff, 70 C, 1.62 V.
+     - ``buffer`` bench at both array loads, each printed as ``phase_margin_deg`` and held by ``phase_margin``. Project row ``phase_margin_low_supply`` (at least 60 degrees) at ff_hot with vdd = 1.62.
+   * - V2
+     - The trim search picks code 4 at ss with low-resistance poly and 22 at ff with high-resistance poly, and 30 mismatch seeds spread the code by about 11 either way, so parts at the crossings run off the trim range.
+     - Major
+     - The DAC was rebuilt without its follower and divider, so its own gain spread fell from 12.2% to 2.4%, and the range was centred on the crossings (codes 3.7 and 25.4). The remaining spread comes mostly from the bias generator's DAC reference, whose matching devices were enlarged next.
+     - ``make trip-seeds`` at ss_cold, ff_hot, ss_low_passives and ff_high_passives, recorded in ``doc/trip_seeds.rst``. Row ``trim_code`` at every sign-off corner. See ``signoff/pending`` for what is still open.
+   * - V3
+     - After ``por`` falls, a 1 pC hit drawn from nbias leaves the pixel tails at 4.6 nA of 1.26 uA for good, with ``por`` low, so the macro reports no sun while it looks ready.
+     - Major
+     - The start-up stays armed and is held off only by the core's own current, an imbalance detector catches a surge drawn from pbias, and both assert ``por``, which holds the centroid logic clear.
+     - ``upset`` bench at tt and ss_cold, 0.3 and 1 pC from nbias and from pbias. Project rows ``upset_recovery_nbias`` and ``upset_recovery_pbias`` (back within 2% within 20 us) and ``upset_cover_nbias`` and ``upset_cover_pbias`` (no time with a bias current 2% off while ``por`` is low, from 0.5 us after the hit).
+   * - V4
+     - The trip point moves with supply as much as with temperature, 0.911 to 1.072 nA from 1.62 to 1.98 V at ss with low-resistance poly, because the core's mirrors are not cascoded.
+     - Minor, no row fails
+     - None for a row. The datasheet will give trip against supply and temperature.
+     - ``trip`` bench, which sweeps both supplies and both temperature ends at every corner, and ``make crossings``.
+   * - V5
+     - The whole-macro benches ran the typical trim code at every corner, so latency and background were judged at a threshold the part would not have.
+     - Minor
+     - None in the circuit. The crossing runs of frame and step use the code that the trim search finds at the same corner.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
+   * - V6
+     - The trip bench runs ngspice outside the HSPICE mode that signoff sets, and its comment claimed four-digit agreement, which holds only at tt.
+     - Minor
+     - The speed-up is kept, because the mode costs 5 to 9 times the CPU. The measured difference is stated in the bench and in the design notes: the same trip point and code at tt, 0.8% lower at ss_cold and 1.5% lower at ff_hot, where the code differs by one.
+     - One trip run in each mode at tt, ss_cold and ff_hot, recorded in ``doc/design_notes.rst``.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with no simulation, found one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A start-up that kicks the core on a 10 us ramp but not on a 1 ms ramp, as a capacitively coupled one can, leaves every bias output at leakage after the slow ramp. If settled meant within 2% of the end of the run, that leakage would count as settled and ``startup_slow`` would pass.
+     - Major
+     - Already caught by the check against the design currents, which counts a current more than a factor of 2 away as never settled. A coupling-cap start-up planted in a copy read 120 us at tt and ss_cold, so ``startup_slow`` failed. The settle measure now also works against the live-state currents from an operating point at the same corner and supply, and powerup runs both ramps at every corner and ends with the lit spot read.
+     - ``startup`` bench, rows ``startup`` and ``startup_slow``. ``powerup`` bench on 10 us and 1 ms ramps at every corner, rows ``powerup`` and ``powerup_read``.
