@@ -5,9 +5,10 @@
 * Every unit is one W=1 L=4 device, repeated rather than widened. The
 * reference diode and all 63 units share ibias_dac as their gate bus, so no
 * buffer offset enters the DAC's gain. The summed current is split by 16 to
-* give the step, I = (10 nA / 29) / 16 x (32 + code).
+* give the step, I = (20 nA / 63) / 16 x (32 + code).
 
-* reference diode, 29 units
+* reference diode, 63 units
+* The count sets the centre of the trim range over the passive crossings.
 Xreference1 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreference2 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreference3 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,6 +38,40 @@ Xreference26 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29
 Xreference27 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreference28 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreference29 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference30 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference31 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference32 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference33 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference34 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference35 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference36 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference37 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference38 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference39 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference40 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference41 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference42 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference43 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference44 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference45 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference46 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference47 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference48 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference49 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference50 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference51 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference52 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference53 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference54 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference55 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference56 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference57 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference58 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference59 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference60 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference61 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference62 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference63 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed 32 units
 Xfixed1 fixed ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -138,13 +173,17 @@ Xtrim4_inv_n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.121
 Xtest_inv_p test_b trim_test vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtest_inv_n test_b trim_test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* split the sum by 16
+* split the sum by 16, 4 of 64 devices to the output
 * The gates sit at vss and the bulks at vdd, so the sum node sees no gate
 * capacitance and settles on the full sum current. High-Vt devices keep the
 * sum high enough that the output device stays saturated at 0.36 V on
-* iref_test. Each carries about 1 nA, and 60 um2 a device holds the split's
-* mismatch near 2%.
-Xsplit_out out vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* iref_test. Each carries about 0.25 nA. Four output devices, 240 um2,
+* hold the split's mismatch near 1%, where one gave about 2%. With eight
+* of 128 the sum sat low enough that dac_error reached 0.96 LSB at ff_hot.
+Xsplit_out1 out vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_out2 out vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_out3 out vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_out4 out vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xsplit_dump1 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xsplit_dump2 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xsplit_dump3 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -160,6 +199,51 @@ Xsplit_dump12 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.
 Xsplit_dump13 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xsplit_dump14 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xsplit_dump15 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump16 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump17 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump18 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump19 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump20 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump21 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump22 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump23 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump24 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump25 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump26 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump27 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump28 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump29 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump30 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump31 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump32 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump33 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump34 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump35 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump36 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump37 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump38 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump39 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump40 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump41 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump42 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump43 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump44 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump45 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump46 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump47 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump48 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump49 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump50 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump51 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump52 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump53 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump54 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump55 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump56 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump57 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump58 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump59 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsplit_dump60 vss vss sum vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * steer output to pd_ref or iref_test
 Xout_ref pd_ref trim_test out out sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
