@@ -122,9 +122,23 @@ if {[catch {
 puts [format "trip: code %d gives %.4g nA on iref_test" $trim_code [expr {[lindex $currents $trim_code] * 1e9}]]
 
 # Sweep every pixel's photocurrent together at the run's supply and temperature
+# Name the comparator outputs as the array netlist does. The extracted
+# array flattens each pixel's out into one net, the schematic keeps it inside
+# the pixel instance.
+set handle [open $env(SIGNOFF_NETLIST) r]
+set netlist [read $handle]
+close $handle
+if {[regexp {\mx_r0_c0_out\M} $netlist]} {
+    set separator _
+} elseif {[regexp -line -nocase {^\s*x_r0_c0\s} $netlist]} {
+    set separator .
+} else {
+    puts stderr "trip: the netlist has neither the extracted nor the schematic pixel x_r0_c0"
+    exit 1
+}
 set probes ""
 for {set pixel 0} {$pixel < 64} {incr pixel} {
-    append probes " v(xtop.xarray.x_r[expr {$pixel / 8}]_c[expr {$pixel % 8}].out)"
+    append probes " v(xtop.xarray.x_r[expr {$pixel / 8}]_c[expr {$pixel % 8}]${separator}out)"
 }
 set control "dc ilight 0.2n 3.2n 0.025n\nset wr_singlescale\nset wr_vecnames\nwrdata sweep_points.txt$probes"
 puts "trip: sweep at $supply V and $env(SIGNOFF_TEMP) C"
