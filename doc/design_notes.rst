@@ -66,6 +66,12 @@ Imbalance detector blind to a small surge at a crossing
 ``por`` edge kicking the DAC reference sink
    ``por`` fell in about 4 ns, and the edge coupled through the DAC into ibias_dac. The 10 nA sink read 3.8% high for about 1 ns at each release, which counted as 0.8 ns (tt) and 1.7 ns (ff_hot) of bias out while ``por`` was low and stretched the recovery to 10.9 us (``upset``, pbias 1 pC). The output driver uses W=0.42 L=4 devices, so ``por``'s edges take about 66 ns and the step stays under 2%. The logic that takes ``por`` must accept a slow edge (a Schmitt input or a buffer in the standard-cell flow).
 
+Start-up slowed by the enlarged core
+   The first enlargement made each side of the PMOS pair 12 strings of 9 series units (27 times the W=4 L=4 area), each core diode unit a string of 3 by 3 units and the DAC sink 12 strings of 6 units. It cut the sigma of the DAC current to 1.83% (code 14, tt, 30 seeds), but the kick then pulled the large pbias gate far down, the pixel tails overshot to 31 uA and the core crept back over tens of microseconds, so ``startup`` read 36.7 us at tt, 38.8 us at ss_cold and 34.1 us at ff_hot. At tt, 10 us ramp, a pair of 8 strings of 6 units read 27.0 us, a pair of 4 strings of 3 units with the 3 by 3 diode read 19.8 us, and the large pair with single diode units and a smaller sink read 31.9 us. The pair is now 4 strings of 3 units a side (three times the old area, pbias within 1 mV of the W=4 L=4 pair at 100 nA), the core diode keeps its ten single units and the sink is 8 strings of 4 units. ``startup`` reads 16.94, 18.27 and 15.76 us at tt, ss_cold and ff_hot (against 13.2 to 13.6 before), ``startup_slow`` 0 us and ``por_margin`` 57.9 to 129.4 us (``signoff sim signoff/gaspix.toml startup --corner tt,ss_cold,ff_hot``, with the delay cap of the next entry). The upset runs recover in 7.9 to 9.6 us with nothing unguarded (``upset`` at tt, ss_cold and ff_hot), against 4.5 to 7.1 us before.
+
+``por`` released before the slower recovery had settled
+   With the enlarged core the outputs recover more slowly after a hit, and at ff_hot a 1 pC hit drawn from pbias left the pixel tails more than 2% off until 8.07 us after the hit while ``por`` fell at 7.98 us, so ``unguarded_us`` read 0.11 us (``upset``, ff_hot, outside the rows' corners). The delay cap is now 128 fF, which holds ``por`` about 13 us after the last hold request, and every upset run at tt, ss_cold and ff_hot reads 0 us unguarded. After a 10 us ramp ``por`` now falls 73.6 to 96.0 us after the ramp starts.
+
 How the upset rows judge a hit
    The ``upset`` bench runs the startup fixture with its real loads, releases ``por`` after a 10 us ramp and draws 0.3 or 1 pC from nbias or from pbias at 150 us. Each hit is a current pulse with 10 ns edges behind 10 Gohm and 5 fF. ``benches/upset.tcl`` reads the four bias currents of the startup bench. ``recover_us`` is the time from the hit until every current stays within 2% of its value just before the hit, and a current that ends outside counts as the whole 60 us after the hit. ``unguarded_us`` is the time during which any current is more than 2% off while ``por`` is below half the supply, counted from 0.5 us after the hit. Because ``por`` holds the centroid logic clear, ``valid`` can only rise while ``por`` is low, so an unguarded time of 0 means that no capture can report ``valid`` while the bias is out. The 2% band is the settling band of the startup rows. The 0.5 us covers the detection, which takes 0.06 to 0.36 us. In 0.5 us pd_ref loses at most 5 mV even with no DAC current at all (1 nA of diode current from 100 fF), which moves the trip point by under 20%, inside the margin of the trip row. A whole-macro run with captures was not chosen, because it would judge one spot at a few capture times, while the current record covers every moment after the hit.
 
@@ -79,31 +85,31 @@ How the upset rows judge a hit
         - unguarded_us
         - por_rise_us
       * - 0.3 pC from nbias
-        - 6.13
-        - 5.56
-        - 5.81
+        - 8.90
+        - 9.34
+        - 8.26
         - 0 at every corner
-        - 0.15 to 0.36
+        - 0.14 to 0.37
       * - 1 pC from nbias
-        - 4.50
-        - 5.41
-        - 5.18
+        - 8.95
+        - 9.63
+        - 8.26
         - 0 at every corner
-        - 0.14 to 0.28
+        - 0.14 to 0.35
       * - 0.3 pC from pbias
-        - 6.44
-        - 6.89
-        - 5.90
+        - 8.54
+        - 9.05
+        - 7.88
         - 0 at every corner
-        - 0.09 to 0.12
+        - 0.10 to 0.14
       * - 1 pC from pbias
-        - 6.55
-        - 7.12
-        - 6.03
+        - 8.86
+        - 9.44
+        - 8.18
         - 0 at every corner
-        - 0.06 to 0.09
+        - 0.06 to 0.10
 
-   The rows run at tt and ss_cold. On the six corners of the crossings configuration the same runs recover in 3.1 to 8.4 us with nothing unguarded. Charge pushed into nbias or pbias is not run.
+   The rows run at tt and ss_cold. On the six corners of the crossings configuration the same runs recover in 3.1 to 8.4 us with nothing unguarded (before the core pair and the DAC sink were enlarged, not rerun since). Charge pushed into nbias or pbias is not run.
 
 Trim DAC and threshold buffer
 -----------------------------
@@ -151,7 +157,9 @@ Trim range used up under mismatch
    Over 30 mismatch seeds the trim search chose codes 2 to 31 at ss_cold and 0 to 24 at ff_hot (``make trip-seeds`` at commit 52ad4eb), and at the passive crossings it chose code 4 (ss_low_passives) and 22 (ff_high_passives) without mismatch, so parts at the crossings could not be trimmed. To split the spread, one ngspice process a seed solved the operating point of the bias generator and the DAC at code 13, tt, 27 C, with ``trim_test`` high (30 seeds, exploration decks not kept). The old DAC's gain from ibias_dac to iref_test had a sigma of 12.2% with an ideal 10 nA feed. Its low-Vt follower pair (20 um2 at 10.9 mV um), its output mirror (4 um2) and its divider copy (8 um2) set that gain, and the weak-inversion units turn each millivolt of offset into about 3% of current. The bias generator's ibias_dac had a sigma of 9.5% by itself.
 
 Trim range budget
-   Codes 2 to 29 give 34 to 61 units, a current ratio of 1.79. At 27 C and 1.8 V the bias generator gives 12.98 nA on ibias_dac at ss_low_passives and 8.17 nA at ff_high_passives, a ratio of 1.59 that comes from the poly resistor, and the rebuilt DAC's gain differs by only 0.6% between the two (operating point at code 13, one step before the final reference count). The crossings therefore use 1.61 of the 1.79 (``dac`` bench at 27 C and 1.8 V through the crossing configuration: 27.9 and 17.4 pA a unit). Centred, that leaves about 5% on either side for mismatch and for half a step of quantisation. Thirty seeds reach about 2.1 sigma on either side, so the total sigma of the DAC's output current must stay near 2.3% for every code to stay within 2 to 29. The rebuilt DAC's own share is 2.4% (code 14, tt, 30 seeds, ideal 10 nA feed), about 1 code at 1 sigma and 3 codes at 3 sigma. The bias generator's 9.5% is four times the whole budget, because ibias_dac comes from one W=1 L=4 sink mirrored from nbias (about 1.7 mV of threshold sigma) and the core's W=4 L=4 PMOS pair moves the core current as well. With it the DAC's output current has a sigma of 10.0% (30 seeds, tt), against 15% before. Over 30 seeds (``make trip-seeds`` at commit 43d4cfb) the code has a sigma of 3.4 to 5.2 and reaches 8 to 26 at ss_cold, 3 to 19 at ff_hot, 0 to 11 at ss_low_passives (12 seeds below 2) and 15 to 31 at ff_high_passives (6 seeds above 29). Every array-mean trip point stays within 0.88 to 1.36 nA, and the mean plus and minus 3 sigma within 0.80 to 1.39 nA. The trim range can't cover the crossings under mismatch until the bias generator's DAC sink and core pair are enlarged. This is open and stays in ``signoff/pending``.
+   Codes 2 to 29 give 34 to 61 units, a current ratio of 1.79. At 27 C and 1.8 V the bias generator's DAC reference at ss_low_passives is 1.59 times that at ff_high_passives, a ratio that comes from the poly resistor, and the DAC's gain differs by under 1% between the two, so the crossings use about 1.61 of the 1.79 (``dac`` bench through the crossing configuration, first DAC rebuild). Centred, that leaves about 5% on either side for mismatch and for half a step of quantisation. Thirty seeds reach about 2.1 sigma on either side, so the total sigma of the DAC's output current must stay near 2.3% for every code to stay within 2 to 29. Before this design the DAC current had a sigma of 10.2% (code 14, tt, 30 seeds), 9.5% of it from ibias_dac (see the spread by device below), and over 30 seeds (``make trip-seeds`` at commit 43d4cfb) the code reached 0 to 11 at ss_low_passives and 15 to 31 at ff_high_passives.
+
+   This is the second attempt at the range, after the DAC rebuild. The DAC sink is now 8 strings of 4 series units at 20 nA into 63 reference units, each side of the core pair 4 strings of 3 series units, and the split 4 output devices of 64. The sigma of the DAC current is 3.20% (core current 2.74%, DAC sink against the core diode 1.31%, DAC gain 1.54%; code 14, tt, 30 seeds), above the 2.3% aim, because a larger pair slowed the start-up past its row (see the bias generator's entries). The nominal codes stay at 14 (tt), 16 (ss_cold), 10 (ff_hot), 4 (ss_low_passives) and 25 (ff_high_passives) with 63 reference units (``trip``). Over 30 seeds (``make trip-seeds`` at commit a1b81cf with these notes edited) the code reaches 14 to 20 at ss_cold, 8 to 13 at ff_hot, 2 to 6 at ss_low_passives and 22 to 29 at ff_high_passives, so every code lies within 2 to 29, with the lowest and the highest seed on the limits. The array-mean trip point spans 0.889 to 1.333 nA, and the mean plus and minus 3 sigma 0.829 to 1.376 nA. A part beyond 2.1 sigma at a crossing may still trim to code 1 or 30, which the sweep's 30 seeds can't show.
 
 DAC rebuilt without follower and divider
    The units are now W=1 L=4, and 29 of them form the reference diode on ibias_dac, which is also the gate bus of the 63 switched units, so no buffer offset enters the gain. The summed current (about 14 nA at code 14) flows into 16 high-Vt W=3 L=20 devices with their gates at vss and their bulks at vdd, and one of them feeds the output. The sum node carries no gate capacitance and settles on the whole sum current, so the split can be large (60 um2 a device) without slowing the output. The step is (10 nA / 29) / 16, about 21.7 pA at tt, and at code 0 it is 3.11% of the current at every corner (``dac``), inside the 3.2% limit. ``dac_error`` is 0.18 to 0.19 LSB and ``dac_settle`` 0.9 to 1.5 us (``dac``, every corner), against 0.31 to 0.35 LSB and 4.8 to 6.7 us before. The array-mean trip point now spans 0.9455 to 1.192 nA over every corner, supply and temperature (``trip``), against 0.8945 to 1.257 nA before. The boost now flows all the time, so the block draws its 80 to 217 nA even after ``por`` falls.
@@ -170,6 +178,42 @@ Boost steering broke before it made
 
 Dump edge spiking ibias_dac
    The NOR's fast edge on the dump gate put a 5 ns spike of -4% on ibias_dac's current at ss_cold (``startup`` 84.1 us). The inverter that drives the dump has a W=0.42 L=8 pull-down, so the dump turns on over tens of nanoseconds. ``startup`` reads 13.2 to 13.6 us and ``por_margin`` 52.0 to 119.4 us (``startup``, every corner), as before the rebuild.
+
+Split too low for its output device
+   With the split grown to 128 devices and 8 of them on the output, each device carried about 0.13 nA and the sum node sat lower, so the output device's drain voltage weighed more at code 0. ``dac_error`` read 0.84, 0.76 and 0.96 LSB at tt, ss_cold and ff_hot (``dac``), against 0.18 to 0.19 before. With 64 devices and 4 on the output it reads 0.47, 0.43 and 0.51 LSB, and ``dac_settle`` 1.10, 1.49 and 0.87 us.
+
+Spread of the DAC current by device
+   The spread was split with one ngspice process a seed, solving the operating point of the bias generator and the DAC (code 14, ``trim_test`` high, tt, 27 C, 1.8 V, 30 seeds, exploration decks not kept). A group's own mismatch was switched off by giving its instances a huge ``mult``, which in the kit's models enters only the mismatch term. The sigmas, in percent:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Quantity
+        - Before
+        - Before, group without mismatch
+        - Final design
+      * - core current
+        - 5.43
+        - 0.82 without the PMOS pair, 5.23 without the core diode and the wide device
+        - 2.74
+      * - DAC sink against the core diode
+        - 6.42
+        - 1.88 without the sink, 5.80 without the core diode
+        - 1.31
+      * - ibias_dac
+        - 9.52
+        - 6.08 without the sink, 6.90 without the pair
+        - 3.21
+      * - DAC gain, iref_test over ibias_dac
+        - 1.74
+        - 1.39 without the split
+        - 1.54
+      * - iref_test
+        - 10.20
+        - 7.84 without the pair, 6.37 without the sink
+        - 3.20
+
+   The PMOS pair carried 5.3% through the core current and the single-unit DAC sink 6.1%, and the core diode about 2% through the mirror. The core diode and the wide device move the core current by under 1.5%. In the DAC the 63 switched units and the reference diode carry about 1.4% and the split about 1%. The final design has the pair of 4 strings of 3 units, the sink of 8 strings of 4 units at 20 nA, 63 reference units and a split of 4 output devices of 64.
 
 Pixel array layout
 ------------------
@@ -241,6 +285,9 @@ Trip bench outside the HSPICE mode
         - 32 and 181
 
    The iref_test currents of the trim search differ by about 0.9% at ss_cold and ff_hot, which moves ff_hot's code by one. The mode would cost 15 trip runs of about 4 to 5 CPU-minutes in every sign-off and make the 120 runs of ``make trip-seeds`` take about 8 CPU-hours, so the bench keeps the speed-up. Its figures at ss and ff corners read up to 1.5% low against the mode, far inside the trip row's 0.6 to 1.6 nA.
+
+Trip bench blind to the drawn array
+   With the array drawn, the whole-macro benches simulate its extracted netlist, which flattens each pixel's ``out`` into the net ``x_r0_c0_out`` and so on, and the trip sweep stopped with no such vector ``xtop.xarray.x_r0_c0.out`` (``make trip-seeds``, ss_cold). The trip bench now reads the netlist and names the outputs in whichever form it holds, and it stops when it finds neither.
 
 Comparator output is not full swing
    The pixel's OTA output rises only to about 0.95 V, near its tail node, so a crossing of vdd/2 was never found at 1.98 V. Each pixel's trip point is now where its output crosses the middle of its own swing over the sweep, which must be at least vdd/4.

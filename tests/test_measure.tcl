@@ -110,7 +110,7 @@ proc write_por {folder release stop} {
     }
     write_table [file join $folder startup_por.txt] {time v(por) v(vdd)} $rows
 }
-proc run_settle {name rows ramp_us {release 60e-6} {final 10e-9} {live 10e-9}} {
+proc run_settle {name rows ramp_us {release 60e-6} {final 20e-9} {live 20e-9}} {
     global root scratch env
     set folder [file join $scratch $name]
     file mkdir $folder
@@ -157,11 +157,11 @@ lassign [run_settle off_live $fast 10 60e-6 11e-9] code output
 report "bias ending 10% off its live state reads as never settled" \
     [expr {$code == 0 && [figure $output settle_us] == 120 && [string match "*never reached its live state*" $output]}] $output
 set near_live [exponential 0 10e-6 1.0 0.0 120e-6 0.1e-6]
-lassign [run_settle near_live $near_live 10 60e-6 10.1e-9] code output
+lassign [run_settle near_live $near_live 10 60e-6 20.2e-9] code output
 near "bias ending 1% high settles on its live value" [figure $output settle_us] [expr {10 * log(10.1 / 0.3)}] 0.02
-lassign [run_settle live_off_nominal $fast 10 60e-6 30e-9 30e-9] code output
+lassign [run_settle live_off_nominal $fast 10 60e-6 60e-9 60e-9] code output
 report "live state off its design value fails" [expr {$code != 0 && [string match "*missed the live state*" $output]}] $output
-lassign [run_settle no_live $fast 10 60e-6 10e-9 ""] code output
+lassign [run_settle no_live $fast 10 60e-6 20e-9 ""] code output
 report "missing live state fails" [expr {$code != 0 && [string match "*no file*" $output]}] $output
 set handle [open [file join $scratch no_live startup_live.txt] w]
 puts $handle "i(vdac) = lots"
@@ -404,7 +404,7 @@ proc run_upset {name depth tau por_rise por_fall {pre_scale 1.0} {charge_pc 1.0}
         set hit [expr {$hit * $charge_pc * 10e-6}]
         set dip [expr {$t <= 30e-6 ? 0.0 : $depth * exp(-($t - 30e-6) / $tau)}]
         set por [expr {($t < 20e-6) || ($t >= $por_rise && $t < $por_fall) ? 1.8 : 0.0}]
-        lappend rows [list $t [expr {1.28e-6 * $pre_scale}] [expr {-4.8e-6 * (1.0 - $dip)}] 100e-9 10e-9 $por 1.8 $hit]
+        lappend rows [list $t [expr {1.28e-6 * $pre_scale}] [expr {-4.8e-6 * (1.0 - $dip)}] 100e-9 20e-9 $por 1.8 $hit]
     }
     write_table [file join $folder upset_record.txt] {time i(vpixel) i(vpullup) i(vbuf) i(vdac) v(por) v(vdd) hit} $rows
     set env(SIGNOFF_DIR) $folder
