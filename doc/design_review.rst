@@ -100,8 +100,8 @@ The first landed circuit was reviewed the same way, as netlists and single runs 
    * - V2
      - The trim search picks code 4 at ss with low-resistance poly and 22 at ff with high-resistance poly, and 30 mismatch seeds spread the code by about 11 either way, so parts at the crossings run off the trim range.
      - Major
-     - The DAC was rebuilt without its follower and divider, so its own gain spread fell from 12.2% to 2.4%, and the range was centred on the crossings (codes 3.7 and 25.4). The remaining spread comes mostly from the bias generator's DAC reference, whose matching devices were enlarged next.
-     - ``make trip-seeds`` at ss_cold, ff_hot, ss_low_passives and ff_high_passives, recorded in ``doc/trip_seeds.rst``. Row ``trim_code`` at every sign-off corner. See ``signoff/pending`` for what is still open.
+     - The DAC was rebuilt without its follower and divider, which cut its own gain spread from 12.2% to 1.5%. The bias generator's core pair and its DAC reference sink were rebuilt from series-parallel strings of the unit device, and the range was centred on the crossings with 63 reference units. The DAC current's sigma fell from 10.2% to 3.2% (code 14, tt, 30 seeds). A larger core pair would cut it further but pushes ``startup`` past its row.
+     - ``make trip-seeds`` at ss_cold, ff_hot, ss_low_passives and ff_high_passives, recorded in ``doc/trip_seeds.rst``: codes 14 to 20, 8 to 13, 2 to 6 and 22 to 29, every one within 2 to 29 but with the extreme seeds on the limits. Row ``trim_code`` at every sign-off corner.
    * - V3
      - After ``por`` falls, a 1 pC hit drawn from nbias leaves the pixel tails at 4.6 nA of 1.26 uA for good, with ``por`` low, so the macro reports no sun while it looks ready.
      - Major
