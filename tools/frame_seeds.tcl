@@ -46,6 +46,7 @@ foreach corner $corners {
         for {set seed 1} {$seed <= $samples} {incr seed} {
             set folder [file join $work ${corner}_spot_${spot}_seed_$seed]
             file copy $source $folder
+            file delete [file join $folder run.log]
             set handle [open [file join $folder run.sp] w]
             puts -nonewline $handle [regsub {\.option seed=\d+} [regsub -all {\.param MC_MM_SWITCH=0} $deck {.param MC_MM_SWITCH=1}] ".option seed=$seed"]
             close $handle
