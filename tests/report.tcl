@@ -15,6 +15,18 @@ proc report {name ok detail} {
     }
 }
 
+# Expect a value within a relative tolerance
+proc near {name got expected tolerance} {
+    set ok [expr {abs($got - $expected) <= $tolerance * abs($expected)}]
+    report $name $ok "got $got, expected $expected"
+}
+
+# Expect an error whose message matches a pattern
+proc fails {name script pattern} {
+    set code [catch {uplevel 1 $script} message]
+    report $name [expr {$code == 1 && [string match $pattern $message]}] "returned '$message'"
+}
+
 # Print the closing count and leave with its status
 proc finish {} {
     global passed failed

@@ -52,12 +52,6 @@ proc expect {name table level wrong} {
     report $name [expr {$got == $wrong}] "got $got wrong lines, expected $wrong"
 }
 
-# Expect an error whose message matches a pattern
-proc fails {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    report $name [expr {$code == 1 && [string match $pattern $message]}] "returned '$message'"
-}
-
 puts "test_map: known maps"
 expect "working array" [map_table $names good] 0.9 0
 expect "one missing row pull-down" [map_table $names missing_via] 0.9 1

@@ -7,18 +7,6 @@ source [file join $root tests report.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gaspix_test_measure_[pid]]
 file mkdir $scratch
 
-# Expect a value within a relative tolerance
-proc near {name got expected tolerance} {
-    set ok [expr {abs($got - $expected) <= $tolerance * abs($expected)}]
-    report $name $ok "got $got, expected $expected"
-}
-
-# Expect an error whose message matches a pattern
-proc fails {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    report $name [expr {$code == 1 && [string match $pattern $message]}] "returned '$message'"
-}
-
 # Write a wrdata-style table
 proc write_table {path names rows} {
     set handle [open $path w]

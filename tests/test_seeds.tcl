@@ -4,18 +4,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools seed_summary.tcl]
 source [file join $root tests report.tcl]
 
-# Expect a value within a relative tolerance
-proc near {name got expected tolerance} {
-    set ok [expr {abs($got - $expected) <= $tolerance * abs($expected)}]
-    report $name $ok "got $got, expected $expected"
-}
-
-# Expect an error whose message matches a pattern
-proc fails {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    report $name [expr {$code == 1 && [string match $pattern $message]}] "returned '$message'"
-}
-
 puts "read_log"
 set log "trip: trim search at 27 C and 1.8 V\ntrim_code = 14\ntrip_na = 1.064\ntrip_spread_pct = 0.1\n"
 report "code and trip read" [expr {[seeds::read_log $log] eq {14 1.064}}] [seeds::read_log $log]

@@ -12,6 +12,7 @@ if {[llength $argv] != 1 || ![string is integer -strict [lindex $argv 0]] || [li
 }
 set jobs [lindex $argv 0]
 set root [pwd]
+source [file join $root tools record.tcl]
 set config crossings/crossings.toml
 set work [file join $root build crossings]
 file delete -force $work
@@ -164,19 +165,9 @@ foreach name $names {
     }
 }
 
-# Say what drew the array
-set netlist "the schematics with estimated wire loads"
-set handle [open [file join $root signoff gaspix.toml] r]
-if {[regexp -line {^\s*layout\s*=} [read $handle]]} {
-    set netlist "the extracted pixel array and the schematics of the other blocks"
-}
-close $handle
-
 # Write the document
-set commit [string trim [exec git rev-parse --short HEAD]]
-if {[catch {exec git diff --quiet}]} {
-    append commit " with local changes"
-}
+set netlist [record::netlist $root]
+set commit [record::commit]
 set handle [open doc/crossings.rst w]
 puts $handle "Crossing corners"
 puts $handle "================"

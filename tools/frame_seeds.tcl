@@ -11,6 +11,7 @@ if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 0]] || ![s
 }
 lassign $argv samples jobs
 set root [pwd]
+source [file join $root tools record.tcl]
 set work [file join $root build frame_seeds]
 file delete -force $work
 file mkdir $work
@@ -120,20 +121,9 @@ foreach case $cases {
         [dict get $nominal latency_us] [tcl::mathfunc::min {*}$latencies] [tcl::mathfunc::max {*}$latencies]]
 }
 
-# Say what drew the array
-set netlist "the schematic with estimated wire loads"
-if {![catch {open [file join $root signoff gaspix.toml] r} handle]} {
-    if {[regexp -line {^\s*layout\s*=} [read $handle]]} {
-        set netlist "the extracted pixel array and the schematics of the other blocks"
-    }
-    close $handle
-}
-
 # Write the document
-set commit [string trim [exec git rev-parse --short HEAD]]
-if {[catch {exec git diff --quiet}]} {
-    append commit " with local changes"
-}
+set netlist [record::netlist $root]
+set commit [record::commit]
 set handle [open doc/frame_seeds.rst w]
 puts $handle "Frames over mismatch seeds"
 puts $handle "=========================="

@@ -6,6 +6,7 @@ if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 0]] || ![s
 }
 lassign $argv samples jobs
 set root [pwd]
+source [file join $root tools record.tcl]
 source [file join $root tools seed_summary.tcl]
 set work [file join $root build trip_seeds]
 file delete -force $work
@@ -112,10 +113,7 @@ foreach case $cases {
 }
 
 # Write the document
-set commit [string trim [exec git rev-parse --short HEAD]]
-if {[catch {exec git diff --quiet}]} {
-    append commit " with local changes"
-}
+set commit [record::commit]
 set handle [open doc/trip_seeds.rst w]
 puts $handle "Trip photocurrent over mismatch seeds"
 puts $handle "====================================="
