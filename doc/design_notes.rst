@@ -304,5 +304,11 @@ Frame run voided when no spot line asserts
 Whole-macro transients slowed by the print step
    ngspice caps its internal step at the print step when no maximum is given, so the 5 ns step of frame and step and the 10 ns step of powerup forced thousands of points. Powerup at ss_cold took 243 CPU-seconds, over the 4 core-minute budget. Print steps of 20 ns (frame, step) and 50 ns (powerup) bring frame at tt from 42 to 28 CPU-seconds and powerup at ss_cold to 103. Latency moved by 0.1% and the powerup captures did not change.
 
+Frame seeds could report the nominal run
+   ``make frame-seeds`` copies the nominal run's folder for each seed and so also copied its ``run.log``. A seed whose ngspice never ran would then have reported the nominal codes and latency as its own. Each seed's folder now loses that log before the run, so a seed that never ran has no figures and is listed as a failed run. The record at the final design was made by the tool before this fix, and every one of its 40 seeds ran and wrote its own log.
+
+Map sweep slow at ss_cold
+   The map bench's DC sweep moves the light from one pixel to the next in one step, which carries a Schmitt receiver across its hysteresis, so every point falls back to gmin stepping. One run takes about 2.5 CPU-minutes at tt and 8 at ss_cold on the extracted array (``map``, one thread). A four times finer sweep still needed gmin stepping at most points, ``itl2 = 300`` still needed it at every point (298 s at ss_cold, on a loaded machine), and fixed gmin steps fell through to source stepping. The bench is unchanged, and it sets the pixel array's share of the CI time.
+
 Centroid testbench judged by its last line
    The first CI run failed because the Makefile read the testbench's last line, which is the simulator's ``$finish`` note, not the count. The Makefile now looks for the ``N passed, 0 failed`` line.
