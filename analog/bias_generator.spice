@@ -235,7 +235,7 @@ xsurgehold kickb surge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0
 * while kickb is low and then drained by one 10 nA unit.
 xclear delay kickb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrain delay nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdelaycap vdd delay sky130_fd_pr__cap_mim_m3_1 w=8 l=8   ; about 13 us at 10 nA
+xdelaycap vdd delay sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF, about 20 us at 10 nA, outlasts a hit's recovery at ff, 70 C, 1.62 V
 
 * Schmitt trigger
 xsp1 sp delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long to limit crossover current

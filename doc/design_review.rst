@@ -106,7 +106,7 @@ The first landed circuit was reviewed the same way, as netlists and single runs 
      - After ``por`` falls, a 1 pC hit drawn from nbias leaves the pixel tails at 4.6 nA of 1.26 uA for good, with ``por`` low, so the macro reports no sun while it looks ready.
      - Major
      - The start-up stays armed and is held off only by the core's own current, an imbalance detector catches a surge drawn from pbias, and both assert ``por``, which holds the centroid logic clear.
-     - ``upset`` bench at tt and ss_cold, 0.3 and 1 pC from nbias and from pbias. Project rows ``upset_recovery_nbias`` and ``upset_recovery_pbias`` (back within 2% within 20 us) and ``upset_cover_nbias`` and ``upset_cover_pbias`` (no time with a bias current 2% off while ``por`` is low, from 0.5 us after the hit).
+     - ``upset`` bench at tt and ss_cold, 0.3 and 1 pC from nbias and from pbias. Project rows ``upset_recovery_nbias`` and ``upset_recovery_pbias`` (back within 2% within 20 us) and ``upset_cover_nbias`` and ``upset_cover_pbias`` (no time with a bias current 2% off while ``por`` is low, from 0.5 us after the hit). The crossing runs found ``por`` released 0.03 us early at ff, 70 C, 1.62 V, which a larger delay cap mended, and row ``upset_cover_pbias_low_supply`` holds that corner.
    * - V4
      - The trip point moves with supply as much as with temperature, 0.911 to 1.072 nA from 1.62 to 1.98 V at ss with low-resistance poly, because the core's mirrors are not cascoded.
      - Minor, no row fails
