@@ -40,6 +40,12 @@ save pix_rst por vsupply#branch
 + row_hit0 row_hit1 row_hit2 row_hit3 row_hit4 row_hit5 row_hit6 row_hit7
 + col_hit0 col_hit1 col_hit2 col_hit3 col_hit4 col_hit5 col_hit6 col_hit7
 + row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid no_sun
+* Where Newton, gmin and source stepping all fail, ngspice finds the
+* operating point by a pseudo-transient from zero charge. Its default 10 us
+* leaves the power-on delay cap (200 fF from vdd, drained by 10 nA, about
+* 32 us) part charged, so por stays high through the frame. Run it 100 us
+* instead, so the macro starts settled, as a part powered up long ago.
+optran 1 1 1 1u 100u 0
 let stop_time = read_time + 0.2u
 tran 20n $&stop_time
 .endc

@@ -162,7 +162,7 @@ Trim range used up under mismatch
 Trim range budget
    Codes 2 to 29 give 34 to 61 units, a current ratio of 1.79. At 27 C and 1.8 V the bias generator's DAC reference at ss_low_passives is 1.59 times that at ff_high_passives, a ratio that comes from the poly resistor, and the DAC's gain differs by under 1% between the two, so the crossings use about 1.61 of the 1.79 (``dac`` bench through the crossing configuration, first DAC rebuild). Centred, that leaves about 5% on either side for mismatch and for half a step of quantisation. Thirty seeds reach about 2.1 sigma on either side, so the total sigma of the DAC's output current must stay near 2.3% for every code to stay within 2 to 29. Before this design the DAC current had a sigma of 10.2% (code 14, tt, 30 seeds), 9.5% of it from ibias_dac (see the spread by device below), and over 30 seeds (``make trip-seeds`` at commit 43d4cfb) the code reached 0 to 11 at ss_low_passives and 15 to 31 at ff_high_passives.
 
-   This is the second attempt at the range, after the DAC rebuild. The DAC sink is now 8 strings of 4 series units at 20 nA into 63 reference units, each side of the core pair 4 strings of 3 series units, and the split 4 output devices of 64. The sigma of the DAC current is 3.20% (core current 2.74%, DAC sink against the core diode 1.31%, DAC gain 1.54%; code 14, tt, 30 seeds), above the 2.3% aim, because a larger pair slowed the start-up past its row (see the bias generator's entries). The nominal codes stay at 14 (tt), 16 (ss_cold), 10 (ff_hot), 4 (ss_low_passives) and 25 (ff_high_passives) with 63 reference units (``trip``). Over 30 seeds (``make trip-seeds`` at commit a1b81cf with these notes edited, before the delay cap of ``por`` grew to 128 fF, which no DC solution of the trip bench sees) the code reaches 14 to 20 at ss_cold, 8 to 13 at ff_hot, 2 to 6 at ss_low_passives and 22 to 29 at ff_high_passives, so every code lies within 2 to 29, with the lowest and the highest seed on the limits. The array-mean trip point spans 0.889 to 1.333 nA, and the mean plus and minus 3 sigma 0.829 to 1.376 nA. A part beyond 2.1 sigma at a crossing may still trim to code 1 or 30, which the sweep's 30 seeds can't show.
+   This is the second attempt at the range, after the DAC rebuild. The DAC sink is now 8 strings of 4 series units at 20 nA into 63 reference units, each side of the core pair 4 strings of 3 series units, and the split 4 output devices of 64. The sigma of the DAC current is 3.20% (core current 2.74%, DAC sink against the core diode 1.31%, DAC gain 1.54%; code 14, tt, 30 seeds), above the 2.3% aim, because a larger pair slowed the start-up past its row (see the bias generator's entries). The nominal codes stay at 14 (tt), 16 (ss_cold), 10 (ff_hot), 4 (ss_low_passives) and 25 (ff_high_passives) with 63 reference units (``trip``). Over 30 seeds (``make trip-seeds`` at commit a1b81cf with these notes edited, before the delay cap of ``por`` grew to 128 fF and later to 200 fF, which no DC solution of the trip bench sees) the code reaches 14 to 20 at ss_cold, 8 to 13 at ff_hot, 2 to 6 at ss_low_passives and 22 to 29 at ff_high_passives, so every code lies within 2 to 29, with the lowest and the highest seed on the limits. The array-mean trip point spans 0.889 to 1.333 nA, and the mean plus and minus 3 sigma 0.829 to 1.376 nA. A part beyond 2.1 sigma at a crossing may still trim to code 1 or 30, which the sweep's 30 seeds can't show.
 
 DAC rebuilt without follower and divider
    The units are now W=1 L=4, and 29 of them form the reference diode on ibias_dac, which is also the gate bus of the 63 switched units, so no buffer offset enters the gain. The summed current (about 14 nA at code 14) flows into 16 high-Vt W=3 L=20 devices with their gates at vss and their bulks at vdd, and one of them feeds the output. The sum node carries no gate capacitance and settles on the whole sum current, so the split can be large (60 um2 a device) without slowing the output. The step is (10 nA / 29) / 16, about 21.7 pA at tt, and at code 0 it is 3.11% of the current at every corner (``dac``), inside the 3.2% limit. ``dac_error`` is 0.18 to 0.19 LSB and ``dac_settle`` 0.9 to 1.5 us (``dac``, every corner), against 0.31 to 0.35 LSB and 4.8 to 6.7 us before. The array-mean trip point now spans 0.9455 to 1.192 nA over every corner, supply and temperature (``trip``), against 0.8945 to 1.257 nA before. The boost now flows all the time, so the block draws its 80 to 217 nA even after ``por`` falls.
