@@ -73,7 +73,7 @@ Start-up slowed by the enlarged core
    With the enlarged core the outputs recover more slowly after a hit, and at ff_hot a 1 pC hit drawn from pbias left the pixel tails more than 2% off until 8.07 us after the hit while ``por`` fell at 7.98 us, so ``unguarded_us`` read 0.11 us (``upset``, ff_hot, outside the rows' corners). The delay cap is now 128 fF, which holds ``por`` about 13 us after the last hold request, and every upset run at tt, ss_cold and ff_hot reads 0 us unguarded. After a 10 us ramp ``por`` now falls 73.6 to 96.0 us after the ramp starts.
 
 ``por`` released early after a hit at the fast, hot, low-supply crossing
-   At ff, 70 C and 1.62 V with low-capacitance passives, a 1 pC hit drawn from pbias left the pixel tails more than 2% off until 8.46 us after the hit, while ``por`` fell 8.43 us after it, so ``unguarded_us`` read 0.081 us (``upset`` on the crossings configuration, ``ff_hot_low_supply``, and ``signoff sim signoff/gaspix.toml upset --corner ff_hot --at vdd=1.62``). The imbalance detector fired at once; the delay after its last hold request was the short part, because the cap's swing to the Schmitt threshold shrinks with the supply and the MIM cap is at its low end. The delay cap is now 200 fF (10 by 10 um). ``por`` now falls 15.0 to 19.2 us after a hit at that corner, 24.1 to 28.5 us at tt and 33.0 to 34.4 us at ss_cold, and every upset run at tt, ss_cold and ff_hot at 1.62 V reads 0 us unguarded (``upset``, same commands). The recovery times do not change (8.1 to 9.7 us). After a 10 us ramp ``por`` falls up to 107.4 us after the ramp starts at ss_cold, and ``por_margin`` reads 77.7, 88.9 and 65.6 us at tt, ss_cold and ff_hot (``startup``). The powerup rows at ss_cold still read 0 false captures and an exact last capture on both ramps, and ``dac_settle`` reads 1.49 us there (``powerup``, ``dac``). The project row ``upset_cover_pbias_low_supply`` keeps the case at ff_hot with vdd = 1.62; it read 0.081 us with the 128 fF cap.
+   At ff, 70 C and 1.62 V with low-capacitance passives, a 1 pC hit drawn from pbias left the pixel tails more than 2% off until 8.46 us after the hit, while ``por`` fell 8.43 us after it, so ``unguarded_us`` read 0.081 us (``upset`` on the crossings configuration, ``ff_hot_low_supply``, and ``signoff sim signoff/gaspix.toml upset --corner ff_hot --at vdd=1.62``). The imbalance detector fired at once; the delay after its last hold request was the short part, because the cap's swing to the Schmitt threshold shrinks with the supply and the MIM cap is at its low end. The delay cap is now 200 fF (10 by 10 um). ``por`` now falls 15.0 to 19.2 us after a hit at that corner, 24.1 to 28.5 us at tt and 33.0 to 34.4 us at ss_cold, and every upset run at tt, ss_cold and ff_hot at 1.62 V reads 0 us unguarded (``upset``, same commands). The recovery times do not change (8.1 to 9.7 us). After a 10 us ramp ``por`` falls up to 107.4 us after the ramp starts at ss_cold, and ``por_margin`` reads 77.7, 88.9 and 65.6 us at tt, ss_cold and ff_hot (``startup``). The powerup rows at ss_cold still read 0 false captures and an exact last capture on both ramps, and ``dac_settle`` reads 1.49 us there (``powerup``, ``dac``). The project row ``upset_cover_pbias_low_supply`` keeps the case at ff_hot with vdd = 1.62; it read 0.081 us with the 128 fF cap. ``make crossings`` ran again with the new cap and now reads 0 misses in 108 rows (doc/crossings.rst). It started at commit c36b32c. Its frame and step runs began after those two benches gained the 100 us fallback operating point described under the frame seeds below. None of its runs fell back to that operating point, so the change could not move their figures (a search of the runs' logs for ngspice's transient operating point note found none).
 
 How the upset rows judge a hit
    The ``upset`` bench runs the startup fixture with its real loads, releases ``por`` after a 10 us ramp and draws 0.3 or 1 pC from nbias or from pbias at 150 us. Each hit is a current pulse with 10 ns edges behind 10 Gohm and 5 fF. ``benches/upset.tcl`` reads the four bias currents of the startup bench. ``recover_us`` is the time from the hit until every current stays within 2% of its value just before the hit, and a current that ends outside counts as the whole 60 us after the hit. ``unguarded_us`` is the time during which any current is more than 2% off while ``por`` is below half the supply, counted from 0.5 us after the hit. Because ``por`` holds the centroid logic clear, ``valid`` can only rise while ``por`` is low, so an unguarded time of 0 means that no capture can report ``valid`` while the bias is out. The 2% band is the settling band of the startup rows. The 0.5 us covers the detection, which takes 0.06 to 0.36 us. In 0.5 us pd_ref loses at most 5 mV even with no DAC current at all (1 nA of diode current from 100 fF), which moves the trip point by under 20%, inside the margin of the trip row. A whole-macro run with captures was not chosen, because it would judge one spot at a few capture times, while the current record covers every moment after the hit.
