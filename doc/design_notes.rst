@@ -311,7 +311,7 @@ Frame seeds could report the nominal run
    ``make frame-seeds`` copies the nominal run's folder for each seed and so also copied its ``run.log``. A seed whose ngspice never ran would then have reported the nominal codes and latency as its own. Each seed's folder now loses that log before the run, so a seed that never ran has no figures and is listed as a failed run. The record at the final design was made with the fixed tool.
 
 A mismatch seed started its frame with ``por`` high
-   In ``make frame-seeds`` at ss_cold, seed 3 gave no line and no valid at spot 5 and at spot 10, with 3.8 uW against 4.6 to 5.5 uW for the other seeds. With mismatch the operating point failed Newton, gmin and source stepping, and ngspice fell back to its transient operating point, which starts from zero charge and runs 10 us by default. The power-on delay cap hangs from vdd, so it starts full, and 10 nA drains its 200 fF in about 32 us. The frame began with the delay node at 1.26 V, ``por`` high and the logic held clear, and it fell only about 37 mV a microsecond (probes of the bias generator in a 1 us copy of the seed's deck). The bias itself was at its operating point. With the 128 fF cap the same fallback would have ended near the Schmitt threshold. The frame and step benches now set that fallback to 100 us, and the copy of seed 3 then starts with ``por`` and the delay node at 0 V. The nominal decks solve by Newton and never reach the fallback: ``frame`` at tt, spot 5, reads the same 6/8, 5.244 us and 7.23 uW. Seeds whose fallback repeated itself also ran slowly, because each pass of the analog and event solutions repeated the whole fallback. Seed 3 at spot 5 had made eight passes in 38 minutes when the run was stopped.
+   In ``make frame-seeds`` at ss_cold, seed 3 gave no line and no valid at spot 5 and at spot 10, with 3.8 uW against 4.6 to 5.5 uW for the other seeds. With mismatch the operating point failed Newton, gmin and source stepping, and ngspice fell back to its transient operating point, which starts from zero charge and runs 10 us by default. The power-on delay cap hangs from vdd, so it starts full, and 10 nA drains its 200 fF in about 32 us. The frame began with the delay node at 1.26 V, ``por`` high and the logic held clear, and it fell only about 37 mV a microsecond (probes of the bias generator in a 1 us copy of the seed's deck). The bias itself was at its operating point. With the 128 fF cap the same fallback would have ended near the Schmitt threshold. The frame and step benches now set that fallback to 100 us, and the copy of seed 3 then starts with ``por`` and the delay node at 0 V. The nominal decks solve by Newton and never reach the fallback: ``frame`` at tt, spot 5, reads the same 6/8, 5.244 us and 7.23 uW. Seeds whose fallback repeated itself also ran slowly, because each pass of the analog and event solutions repeated the whole fallback. Seed 3 at spot 5 had made eight passes in 38 minutes when the run was stopped. In the record now in doc/frame_seeds.rst, 8 of the 20 runs at ss_cold took the fallback, each only once, and all 40 frames were exact, with latency 6.11 to 6.36 us at ss_cold and 3.87 to 4.04 us at ff_hot.
 
 Map sweep slow at ss_cold
    The map bench's DC sweep moves the light from one pixel to the next in one step, which carries a Schmitt receiver across its hysteresis, so every point falls back to gmin stepping. One run takes about 2.5 CPU-minutes at tt and 8 at ss_cold on the extracted array (``map``, one thread). A four times finer sweep still needed gmin stepping at most points, ``itl2 = 300`` still needed it at every point (298 s at ss_cold, on a loaded machine), and fixed gmin steps fell through to source stepping. The bench is unchanged, and it sets the pixel array's share of the CI time.
