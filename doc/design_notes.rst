@@ -318,3 +318,6 @@ Map sweep slow at ss_cold
 
 Centroid testbench judged by its last line
    The first CI run failed because the Makefile read the testbench's last line, which is the simulator's ``$finish`` note, not the count. The Makefile now looks for the ``N passed, 0 failed`` line.
+
+Trip runs killed for memory while the sweeps shared the machine
+   The first ``.ci/run`` at commit 9adbe9a ran while ``make crossings`` and ``make frame-seeds`` were running, four jobs each. Six of the twelve trip runs at tt were killed by the kernel's out-of-memory killer, and ``signoff/gaspix.toml`` ended in an error. An ngspice run of the whole macro on the extracted array holds about 1.75 GB, so the 24 GB machine holds about twelve of them at once, and it had nineteen. No figure was wrong, because the killed runs gave no value. CI was run again on a fresh clone with nothing else running. The sweeps and CI must not share the machine.
