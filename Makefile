@@ -10,7 +10,7 @@ SPOT ?= 5
 CORNER ?= tt
 SEED_JOBS ?= 3
 
-.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings clean
+.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings logic clean
 
 all: netlist rtl layout
 
@@ -108,6 +108,14 @@ frame-seeds: all
 # Each block's shortest bench at the crossing corners, recorded in doc/crossings.rst
 crossings: all
 	tclsh tools/crossings.tcl $$(nproc)
+
+# Logic testbench and reset test around the macro model, compiled afresh each run
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/logic_tb.vvp benches/logic_tb.sv model/gaspix_model.sv rtl/centroid.sv
+	iverilog -g2012 -Wall -o build/logic/logic_reset_tb.vvp benches/logic_reset_tb.sv model/gaspix_model.sv rtl/centroid.sv
+	vvp -n build/logic/logic_tb.vvp
+	vvp -n build/logic/logic_reset_tb.vvp
 
 clean:
 	rm -rf build

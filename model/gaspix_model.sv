@@ -58,28 +58,21 @@ module gaspix_model #(
   logic [7:0] row_pulled, col_pulled;
   logic started;
 
-  // Diode current and its conductance at the anode voltage
-  function automatic real diode_current(input real voltage);
-    return saturation * ($exp(voltage / (N * thermal_voltage)) - 1.0);
-  endfunction
-
-  function automatic real diode_conductance(input real voltage);
-    return saturation * $exp(voltage / (N * thermal_voltage)) / (N * thermal_voltage);
-  endfunction
-
   // Open-circuit voltage for a photocurrent
   function automatic real open_circuit(input real current);
     return N * thermal_voltage * $ln(1.0 + current / saturation);
   endfunction
 
   // Take one linearised backward-Euler step of C dV/dt = I - Id(V)
-  function automatic real integrate(input real voltage, input real current, input real capacitance);
-    return voltage + STEP * (current - diode_current(voltage))
-                     / (capacitance + STEP * diode_conductance(voltage));
+  function real integrate(input real voltage, input real current, input real capacitance);
+    real diode_exp;
+    diode_exp = $exp(voltage / (N * thermal_voltage));
+    return voltage + STEP * (current - saturation * (diode_exp - 1.0))
+                     / (capacitance + STEP * saturation * diode_exp / (N * thermal_voltage));
   endfunction
 
   // Move a state towards its bound at one full swing in the given time
-  function automatic real slew(input real level, input real rate, input real top);
+  function real slew(input real level, input real rate, input real top);
     real moved;
     moved = level + STEP * rate;
     if (moved < 0.0) moved = 0.0;
