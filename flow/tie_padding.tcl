@@ -1,0 +1,4 @@
+# Tie cell padding
+
+# Keep a free site on each side of conb_1, because the cell beside some others breaks npc.2 in the GDS.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
