@@ -10,7 +10,7 @@ SPOT ?= 5
 CORNER ?= tt
 SEED_JOBS ?= 3
 
-.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings logic clean
+.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings logic sun-sweep clean
 
 all: netlist rtl layout
 
@@ -69,6 +69,8 @@ tests: all generated build/rtl/centroid_tb.vvp
 	tclsh tests/test_readout.tcl
 	tclsh tests/test_map.tcl
 	tclsh tests/test_seeds.tcl
+	tclsh tests/test_sun_sweep.tcl
+	tclsh tests/test_flow.tcl
 
 # Run the sign-off on every configuration
 signoff: all
@@ -109,6 +111,10 @@ frame-seeds: all
 crossings: all
 	tclsh tools/crossings.tcl $$(nproc)
 
+# Code against sun angle on the model, recorded in doc/sun_sweep.rst
+sun-sweep:
+	tclsh tools/sun_sweep.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"
+
 # Logic testbench and reset test around the macro model, compiled afresh each run
 logic:
 	@mkdir -p build/logic
@@ -119,3 +125,8 @@ logic:
 
 clean:
 	rm -rf build
+
+# Centroid logic through the stock OpenROAD flow
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl

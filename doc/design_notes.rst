@@ -321,3 +321,9 @@ Centroid testbench judged by its last line
 
 Trip runs killed for memory while the sweeps shared the machine
    The first ``.ci/run`` at commit 9adbe9a ran while ``make crossings`` and ``make frame-seeds`` were running, four jobs each. Six of the twelve trip runs at tt were killed by the kernel's out-of-memory killer, and ``signoff/gaspix.toml`` ended in an error. An ngspice run of the whole macro on the extracted array holds about 1.75 GB, so the 24 GB machine holds about twelve of them at once, and it had nineteen. No figure was wrong, because the killed runs gave no value. CI was run again on a fresh clone with nothing else running. The sweeps and CI must not share the machine.
+
+Model read no light at 0 C
+   The first cut of ``model/gaspix_model.sv`` set the diode law in an ``always @*`` block. A testbench at 0 C assigns 0.0 to ``temperature``, which is already its value, so the block never ran, the saturation current stayed 0 and every anode and vth read NaN. The frame at spot 5 gave no line and ``no_sun``. The law is now worked out at each time step, and the same frame reads codes 6 and 8 at 0, 27 and 70 C (vth 0.4315, 0.3561 and 0.2348 V, as the photodiode bench model's table gives).
+
+Logic bench expected settled lines after ``por``
+   The first ``benches/logic_tb.sv`` expected the spot's full codes at the first capture after ``por`` was raised and dropped again. Under ``por`` the boost lifts pd_ref to Voc(100 nA), so after release the dimmer pixels of the graded spot are still below vth, and the model (stepped at 25 ns) read codes 8 and 10 from the brightest pixel alone. The logic was right and the bench was wrong. That check now compares the codes with the lines sampled at the rising edge and requires them to lie inside the spot.
