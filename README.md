@@ -147,6 +147,9 @@ Build everything from source, run the project's tests and run `signoff run` on e
 | `make integration` | frames at 2, 3 and 5 nA at every corner, recorded in `doc/integration_threshold.rst` (about 6 CPU-minutes) |
 | `make frame-seeds` | frame at spots 5 and 10 over 10 mismatch seeds at ss_cold and ff_hot, recorded in `doc/frame_seeds.rst` |
 | `make crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, with frame and step at the trim code found there, recorded in `doc/crossings.rst` |
+| `make logic` | the logic testbench and reset test around the real-number model `model/gaspix_model.sv` in Icarus (about a CPU-minute) |
+| `make flow` | the centroid logic through the stock OpenROAD flow on sky130hd at the slow and fast corners, into `build/flow/` (about 3 minutes on 2 cores) |
+| `make sun-sweep` | code against sun angle on the model, recorded in `doc/sun_sweep.rst` with `doc/sun_sweep.png` (about 4 minutes, needs gnuplot) |
 | `make trip-seeds` | the trip bench over 30 mismatch seeds at ss_cold, 0 C, 1.62 V, ff_hot, 70 C, 1.98 V, and the crossings ss_low_passives, 0 C, 1.62 V and ff_high_passives, 70 C, 1.62 V, three jobs at a time (`SEED_JOBS`), recorded in `doc/trip_seeds.rst` (about 80 minutes at three jobs) |
 
 ## Verification
