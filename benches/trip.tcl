@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
+source [file join $root benches decks.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -13,26 +14,11 @@ set folder $env(SIGNOFF_DIR)
 set supply $env(SIGNOFF_VDD)
 set leaf_cells {pixel pixel_array line_receiver trim_dac threshold_buffer bias_generator}
 
-# Inline a bench file, skipping the leaf cells that signoff supplies
+# Inline a bench file, failing the bench if it is missing
 proc inline {path} {
     global root leaf_cells
-    if {![file readable $path]} {
-        error "trip: cannot read $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
-    set text ""
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> name]} {
-            set target [file normalize [file join [file dirname $path] $name]]
-            if {[file rootname [file tail $target]] in $leaf_cells && [file tail [file dirname $target]] eq "analog"} {
-                continue
-            }
-            append text [inline $target]
-            continue
-        }
-        append text [string map [list {$ROOT} $root] $line] \n
+    if {[catch {decks::inline $path $root $leaf_cells} text]} {
+        error "trip: $text"
     }
     return $text
 }

@@ -2,23 +2,26 @@
 `timescale 1ns/1ps
 
 module gaspix_model #(
+  // Defaults are the typical corner's fit by the model bench (tt, 27 C,
+  // 1.8 V, schematic blocks with the extracted array)
+
   // trim DAC unit current, I = I_UNIT x (32 + trim)
-  parameter real I_UNIT = 21.5e-12,
+  parameter real I_UNIT = 21.77e-12,
   // boost onto pd_ref while por or trim_test is high
   parameter real I_BOOST = 100e-9,
   // threshold buffer's vth minus pd_ref
-  parameter real BUFFER_OFFSET = 0.0,
+  parameter real BUFFER_OFFSET = 0.23e-3,
   // anode capacitance of a pixel beyond the diode's own
-  parameter real C_PIXEL = 5e-15,
+  parameter real C_PIXEL = 10.19e-15,
   // comparator: time to its switching point at full tail current, and the
   // overdrive over which the pair's output current is linear
-  parameter real COMPARATOR_TIME = 100e-9,
-  parameter real COMPARATOR_LINEAR = 50e-3,
+  parameter real COMPARATOR_TIME = 912e-9,
+  parameter real COMPARATOR_LINEAR = 50.91e-3,
   // output node swing beyond the switching point, in units of the switching point
   parameter real COMPARATOR_SWING = 2.0,
   // line and Schmitt receiver, comparator switching to hit, both edges
-  parameter real LINE_ASSERT = 100e-9,
-  parameter real LINE_RELEASE = 300e-9,
+  parameter real LINE_ASSERT = 2.594e-9,
+  parameter real LINE_RELEASE = 183.2e-9,
   parameter real STEP = 10e-9
 ) (
   input  real        photocurrent [0:63],
