@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A missing via on one pixel's row pull-down leaves every row met, because its neighbours still pull that row.
      - Major
      - ``signoff/pixel_array.toml`` of kind analog with DRC, LVS and the ``pixel_map`` row on the extracted array.
-     - The drawn array and its planted missing-via fault. Not built yet; listed in ``signoff/pending``.
+     - ``signoff/pixel_array.toml``: DRC, LVS and the ``pixel_map`` row on the extracted array, with the planted fault ``tests/faults/missing_via.patch`` caught by both LVS and ``pixel_map``.
    * - R10
      - The nine 3 by 3 spots give only even codes, so a stuck code bit 0 passes every transistor row.
      - Minor
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ``rst_n`` rises while capture is high, and the falling edge loads the cleared first rank, so ``no_sun`` rises with no capture since reset.
      - Minor
      - A flag register, set on the capture rising edge and cleared by ``rst_n``, enables the second rank.
-     - ``tests/centroid_tb.sv`` releases ``rst_n`` while capture is high and expects ``valid`` and ``no_sun`` low until the next rising edge.
+     - ``tests/centroid_tb.sv`` releases ``rst_n`` while capture is high and expects ``valid`` and ``no_sun`` low until the next rising edge. The ``logic`` bench runs the same sequences and the ``por`` sequences around the model, row ``logic``, and its reset test holds row ``logic_reset``.
    * - R12
      - The growth note overstated the power of 1024 comparators.
      - Minor
