@@ -72,6 +72,7 @@ tests: all generated build/rtl/centroid_tb.vvp
 	tclsh tests/test_sun_sweep.tcl
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_model.tcl
+	tclsh tests/test_corner_table.tcl
 
 # Run the sign-off on every configuration
 signoff: all
