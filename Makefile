@@ -73,6 +73,7 @@ tests: all generated build/rtl/centroid_tb.vvp
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_corner_table.tcl
+	tclsh tests/test_bias.tcl
 
 # Run the sign-off on every configuration
 signoff: all
