@@ -10,7 +10,7 @@ SPOT ?= 5
 CORNER ?= tt
 SEED_JOBS ?= 3
 
-.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings logic sun-sweep clean
+.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings logic sun-sweep latency-sweep trip-sweep clean
 
 all: netlist rtl layout
 
@@ -70,6 +70,8 @@ tests: all generated build/rtl/centroid_tb.vvp
 	tclsh tests/test_map.tcl
 	tclsh tests/test_seeds.tcl
 	tclsh tests/test_sun_sweep.tcl
+	tclsh tests/test_latency_sweep.tcl
+	tclsh tests/test_trip_sweep.tcl
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_corner_table.tcl
@@ -117,6 +119,14 @@ crossings: all
 # Code against sun angle on the model, recorded in doc/sun_sweep.rst
 sun-sweep:
 	tclsh tools/sun_sweep.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"
+
+# Latency against photocurrent on the model, recorded in doc/latency_sweep.rst
+latency-sweep:
+	tclsh tools/latency_sweep.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"
+
+# Trip photocurrent against temperature at both supplies, recorded in doc/trip_sweep.rst
+trip-sweep: all
+	tclsh tools/trip_sweep.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"
 
 # Logic testbench and reset test around the macro model, compiled afresh each run
 logic:

@@ -27,9 +27,26 @@ proc fails {name script pattern} {
     report $name [expr {$code == 1 && [string match $pattern $message]}] "returned '$message'"
 }
 
-# Print the closing count and leave with its status
+# Return this process's scratch folder, made on first use
+proc scratch_folder {} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gaspix_test_[pid]]
+    file mkdir $folder
+    return $folder
+}
+
+# Write text to a scratch file and return its path
+proc scratch {name text} {
+    set path [file join [scratch_folder] $name.log]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Print the closing count, remove the scratch files and leave with the status
 proc finish {} {
     global passed failed
+    file delete -force [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gaspix_test_[pid]]
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }

@@ -4,15 +4,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools sun_sweep.tcl]
 source [file join $root tests report.tcl]
 
-# Write lines to a scratch file and return its path
-proc scratch {name text} {
-    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sun_sweep_test_[pid]_$name.log]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 puts "read_sweep"
 set text "header\nsweep axis x angle -1.000 row_code 7 col_code 0 valid 0 no_sun 1\n"
 append text "sweep axis x angle 0.000 row_code 7 col_code 6 valid 1 no_sun 0\n"
@@ -57,5 +48,4 @@ near "code 7 is the centre" [expr {[code_angle 7 20.0 200.0] + 1.0}] 1.0 1e-9
 near "code 14 at +19.29 degrees" [code_angle 14 20.0 200.0] [expr {atan(70.0 / 200.0) * 180 / acos(-1)}] 1e-9
 near "code 0 at -19.29 degrees" [code_angle 0 20.0 200.0] [expr {-atan(70.0 / 200.0) * 180 / acos(-1)}] 1e-9
 
-file delete {*}[glob -nocomplain [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sun_sweep_test_[pid]_*.log]]
 finish

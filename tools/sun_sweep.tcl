@@ -103,27 +103,13 @@ proc main {argv} {
     set folder [file join $root build sun]
     file mkdir $folder
 
-    # Compile and run both axes at once
-    set jobs {}
+    # Run both axes at once
+    set runs {}
     foreach axis {x y} number {0 1} {
-        set binary [file join $folder $axis.vvp]
-        puts "sun_sweep: compiling axis $axis"
-        exec iverilog -g2012 -o $binary \
-            -Psun_sweep_tb.AXIS=$number -Psun_sweep_tb.PITCH_UM=$pitch -Psun_sweep_tb.FOCAL_UM=$focal \
-            -Psun_sweep_tb.SPOT_UM=$spot -Psun_sweep_tb.ANGLE_FIRST=$first -Psun_sweep_tb.ANGLE_LAST=$last \
-            -Psun_sweep_tb.ANGLE_STEP=$step \
-            [file join $root benches sun_sweep_tb.sv] [file join $root model gaspix_model.sv] \
-            [file join $root rtl centroid.sv] 2>@ stderr
-        lappend jobs $axis [open "|vvp -n $binary 2>@ stderr" r]
+        lappend runs $axis [list AXIS $number PITCH_UM $pitch FOCAL_UM $focal SPOT_UM $spot \
+            ANGLE_FIRST $first ANGLE_LAST $last ANGLE_STEP $step]
     }
-    puts "sun_sweep: running both axes"
-    foreach {axis job} $jobs {
-        set output [read $job]
-        close $job
-        set log [open [file join $folder $axis.log] w]
-        puts -nonewline $log $output
-        close $log
-    }
+    record::model_runs $root $folder sun_sweep $runs
 
     # Reduce each axis
     set data [open [file join $folder sun_sweep.dat] w]
@@ -168,7 +154,8 @@ proc main {argv} {
     puts "sun_sweep: wrote $plot"
 
     # Write the record
-    set record [open [file join $root doc sun_sweep.rst] w]
+    # Write the page aside and move it into place whole, so a failure leaves the old one
+    set record [open [file join $folder sun_sweep.rst] w]
     puts $record "Code against sun angle"
     puts $record "======================"
     puts $record ""
@@ -194,6 +181,7 @@ proc main {argv} {
         puts $record [record::list_table "Code changes along the $axis axis" $rows]
     }
     close $record
+    file rename -force [file join $folder sun_sweep.rst] [file join $root doc sun_sweep.rst]
     puts "sun_sweep: wrote [file join $root doc sun_sweep.rst]"
 }
 
