@@ -327,3 +327,6 @@ Model read no light at 0 C
 
 Logic bench expected settled lines after ``por``
    The first ``benches/logic_tb.sv`` expected the spot's full codes at the first capture after ``por`` was raised and dropped again. Under ``por`` the boost lifts pd_ref to Voc(100 nA), so after release the dimmer pixels of the graded spot are still below vth, and the model (stepped at 25 ns) read codes 8 and 10 from the brightest pixel alone. The logic was right and the bench was wrong. That check now compares the codes with the lines sampled at the rising edge and requires them to lie inside the spot.
+
+Sun-angle page committed without its tables
+   Commit 4e00fb7 recorded ``doc/sun_sweep.rst`` from a clone whose ``tools/sun_sweep.tcl`` already called a table helper that ``tools/record.tcl`` did not yet hold. The generator stopped after the image line, and the page it had written line by line was committed cut short. The helper was committed with its callers, and the three record generators now write their page in ``build/`` and move it into ``doc/`` only when it is whole. The page was recorded again from a clean clone.

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - In integration mode a 2 nA pixel has not reached vth by a capture 14 us after reset, so the effective threshold is 2.2 to 3.6 nA.
      - Major, no row fails
      - The datasheet states that the trimmed threshold holds in continuous mode and gives the integration-mode threshold.
-     - ``make integration`` runs frames at 2, 3 and 5 nA at each corner and records them in ``doc/integration_threshold.rst``. Spots at 5 nA are found at every corner, at 3 nA only at ff_hot, and at 2 nA nowhere. The datasheet that will state the threshold is listed in ``signoff/pending``.
+     - ``make integration`` runs frames at 2, 3 and 5 nA at each corner and records them in ``doc/integration_threshold.rst``. Spots at 5 nA are found at every corner, at 3 nA only at ff_hot, and at 2 nA nowhere. The datasheet's Thresholds section states both thresholds, with the model's ``make latency-sweep``.
    * - R9
      - A missing via on one pixel's row pull-down leaves every row met, because its neighbours still pull that row.
      - Major
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The growth note overstated the power of 1024 comparators.
      - Minor
      - 1024 comparators at 20 nA bring the macro to about 44 uW, inside the power row and over only the stretch.
-     - No test is needed. The datasheet's growth paragraph uses the corrected figure.
+     - No test is needed. The datasheet's growth section uses the corrected figure, about 42 uW with the 7.2 uW measured on the present macro at tt.
    * - R13
      - About 150 runs, 33 of them whole-macro transients, in 200 core-minutes.
      - Minor
@@ -110,8 +110,8 @@ The first landed circuit was reviewed the same way, as netlists and single runs 
    * - V4
      - The trip point moves with supply as much as with temperature, 0.911 to 1.072 nA from 1.62 to 1.98 V at ss with low-resistance poly, because the core's mirrors are not cascoded.
      - Minor, no row fails
-     - None for a row. The datasheet will give trip against supply and temperature.
-     - ``trip`` bench, which sweeps both supplies and both temperature ends at every corner, and ``make crossings``.
+     - None for a row. The datasheet gives trip against supply and temperature at the typical part's code.
+     - ``trip`` bench, which sweeps both supplies and both temperature ends at every corner, ``make crossings``, and ``make trip-sweep`` from 0 to 70 C at both supplies, recorded in ``doc/trip_sweep.rst``.
    * - V5
      - The whole-macro benches ran the typical trim code at every corner, so latency and background were judged at a threshold the part would not have.
      - Minor
