@@ -76,6 +76,7 @@ tests: all generated build/rtl/centroid_tb.vvp
 	tclsh tests/test_model.tcl
 	tclsh tests/test_corner_table.tcl
 	tclsh tests/test_bias.tcl
+	tclsh tests/test_edges.tcl
 
 # Run the sign-off on every configuration
 signoff: all

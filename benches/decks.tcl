@@ -2,15 +2,21 @@
 
 namespace eval decks {}
 
-# Inline a bench file with its includes, leaving out the leaf cells in
-# analog/ that signoff supplies from its own netlist
-proc decks::inline {path root leaf_cells} {
+# Read a whole file, failing with its path
+proc decks::slurp {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set handle [open $path r]
-    set lines [split [read $handle] \n]
+    set text [read $handle]
     close $handle
+    return $text
+}
+
+# Inline a bench file with its includes, leaving out the leaf cells in
+# analog/ that signoff supplies from its own netlist
+proc decks::inline {path root leaf_cells} {
+    set lines [split [slurp $path] \n]
     set text ""
     foreach line $lines {
         if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> name]} {

@@ -330,3 +330,6 @@ Logic bench expected settled lines after ``por``
 
 Sun-angle page committed without its tables
    Commit 4e00fb7 recorded ``doc/sun_sweep.rst`` from a clone whose ``tools/sun_sweep.tcl`` already called a table helper that ``tools/record.tcl`` did not yet hold. The generator stopped after the image line, and the page it had written line by line was committed cut short. The helper was committed with its callers, and the three record generators now write their page in ``build/`` and move it into ``doc/`` only when it is whole. The page was recorded again from a clean clone.
+
+``por`` edge quoted as 66 ns
+   The note on the DAC's kick gave ``por``'s edges as about 66 ns, and the flow's SDC took that figure, so its max-slew check flagged the input buffer on ``por`` (sky130_fd_sc_hd__clkdlybuf4s15_1, 1.5 ns limit) by 64.5 ns. The ``por_edge`` bench drives the routed reset tree from the bias generator with its real loads and finds the release falling in 8.0 ns at tt, 12.3 ns at ss_cold and 6.2 ns at ff_hot at the port, with one clean transition for each edge on every net of the tree. The buffer's output falls in 0.09 to 0.14 ns and the flip-flops' reset pins rise in at most 0.87 ns. The SDC keeps 66 ns as a bound, and the max-slew report on that buffer stays.

@@ -20,7 +20,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {capture rst
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $hit_lines
 set_load 0.02 [all_outputs]
 
-# The bias generator drives por with slow edges of about 66 ns, which are kept here as they are.
+# Keep a 66 ns edge on por, a bound above the 6 to 12 ns release that the por_edge bench measures at this
+# port. The max-slew report on the input buffer stays, and that bench shows the buffer takes the edge cleanly.
 set_input_transition 66.0 [get_ports por]
 
 # Derate every cell and net delay by 5%
