@@ -3,7 +3,7 @@ GASPIX sun-position macro
 
 GASPIX finds the sun spot on an 8 by 8 array of photovoltaic pixels and reports its centre in half-pixel steps. It is a hard macro on SKY130 for one supply of 1.62 to 1.98 V and 0 to 70 C. Each pixel compares the open-circuit voltage of its photodiode with that of a shielded replica photodiode that carries a trimmed reference current of 1 nA. Because both diodes follow the same law, a pixel trips when its photocurrent exceeds the reference current, whatever the temperature. A lit pixel pulls its row and column lines low, and on a capture strobe the centroid logic reports the first plus the last active row and column.
 
-Every figure names its source (the real-number model, the schematic or the extracted pixel array) and the run that made it. The sign-off figures come from the CI run of ``make check`` on commit 9adbe9a unless stated otherwise.
+Every figure names its source (the real-number model, the schematic or the extracted pixel array) and the run that made it. The sign-off figures come from the CI run of ``make check`` on a clean clone of commit 5119102 unless stated otherwise.
 
 Block diagram
 -------------
@@ -113,7 +113,7 @@ In integration mode you hold ``pix_rst`` high to reset every anode to vss, and t
    * - Codes read
      - 14.5 us
 
-Latency runs from ``pix_rst`` falling through vdd/2 to the last of the spot's row and column lines rising through vdd/2. At tt, spot 5 and 10 nA the model bench's transistor frame (extracted array) gives 5.244 us and the model 5.42 us, 3.357% apart (single run of ``signoff sim signoff/gaspix.toml model --corner tt``). A dimmer spot takes longer. The figure below comes from the model at its typical fit, with the lit pixels swept from 1 to 100 nA (``make latency-sweep`` at commit 900eca1). At 27 C the lines take 12.4 us at 4 nA and 15.5 us at 3.2 nA, so a capture at 13.5 us finds the spot from about 4 nA.
+Latency runs from ``pix_rst`` falling through vdd/2 to the last of the spot's row and column lines rising through vdd/2. At tt, spot 5 and 10 nA the model bench's transistor frame (extracted array) gives 5.244 us and the model 5.42 us, 3.357% apart (model bench in the CI run of 5119102, which gives 3.39% at ss_cold and 4.22% at ff_hot). A dimmer spot takes longer. The figure below comes from the model at its typical fit, with the lit pixels swept from 1 to 100 nA (``make latency-sweep`` at commit 900eca1). At 27 C the lines take 12.4 us at 4 nA and 15.5 us at 3.2 nA, so a capture at 13.5 us finds the spot from about 4 nA.
 
 .. image:: latency_sweep.png
 
@@ -155,14 +155,14 @@ At the release, ``por`` falls in 6 to 12 ns with its real loads, and the input b
 Trim
 ----
 
-The trip current is I = I_unit x (32 + code), with I_unit about 21.7 pA at tt, so one step is 2.2% of the current at code 14 and 3.1% at code 0. To trim a part, hold it at 27 C and 1.8 V, set ``trim_test`` high, hold ``iref_test`` near 0.36 V and step trim4 to trim0 through codes 0 to 31. Keep the code whose ``iref_test`` current is nearest 1 nA and drive it on trim4 to trim0 from then on. While ``trim_test`` is high the DAC boosts pd_ref, so no pixel fires. When ``trim_test`` falls, pd_ref relaxes from the boost level down to vth as it does after ``por``. That case has not been simulated on its own.
+The trip current is I = I_unit x (32 + code), with I_unit about 21.8 pA at tt (18.6 pA at ss_cold, 27.1 pA at ff_hot, model bench), so one step is 2.2% of the current at code 14 and 3.1% at code 0. To trim a part, hold it at 27 C and 1.8 V, set ``trim_test`` high, hold ``iref_test`` near 0.36 V and step trim4 to trim0 through codes 0 to 31. Keep the code whose ``iref_test`` current is nearest 1 nA and drive it on trim4 to trim0 from then on. While ``trim_test`` is high the DAC boosts pd_ref, so no pixel fires. When ``trim_test`` falls, pd_ref relaxes from the boost level down to vth as it does after ``por``. That case has not been simulated on its own.
 
-The trim search of the trip bench finds code 14 at tt, 16 at ss_cold and 10 at ff_hot (design notes). The CI run of 9adbe9a gives the same range, 10 to 16, against the project's limit of 2 to 29. Over 30 mismatch seeds the search finds codes 14 to 20 at ss_cold and 8 to 13 at ff_hot, and 2 to 6 and 22 to 29 at the two crossings of the passives against the transistors (page "Trip photocurrent over mismatch seeds", commit a1b81cf, extracted array).
+The trim search of the trip bench finds code 14 at tt, 16 at ss_cold and 10 at ff_hot (design notes). The CI run of 5119102 gives the same range, 10 to 16, against the project's limit of 2 to 29. Over 30 mismatch seeds the search finds codes 14 to 20 at ss_cold and 8 to 13 at ff_hot, and 2 to 6 and 22 to 29 at the two crossings of the passives against the transistors (page "Trip photocurrent over mismatch seeds", commit a1b81cf, extracted array).
 
 Thresholds
 ----------
 
-In continuous mode the threshold is the trimmed current. The trip point, as the mean over the array after the trim at 27 C and 1.8 V on each process corner, lies between 0.9507 nA (ff_hot process, 0 C, 1.62 V) and 1.196 nA (CI run of 9adbe9a, extracted array). The figure below holds the typical part's code and sweeps temperature at both supplies.
+In continuous mode the threshold is the trimmed current. The trip point, as the mean over the array after the trim at 27 C and 1.8 V on each process corner, lies between 0.9507 nA (ff_hot process, 0 C, 1.62 V) and 1.196 nA (CI run of 5119102, extracted array). The figure below holds the typical part's code and sweeps temperature at both supplies.
 
 .. image:: trip_sweep.png
 

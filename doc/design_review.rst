@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - About 150 runs, 33 of them whole-macro transients, in 200 core-minutes.
      - Minor
      - Rows with the same bench and conditions share runs, and one whole-macro transient must stay under 4 core-minutes.
-     - One step run at ss_cold took 98 CPU-seconds before the first whole run (``signoff sim signoff/gaspix.toml step --corner ss_cold --at spot=5``, 5 ns print step), and the longest whole-macro transient, powerup at ss_cold, takes 103 CPU-seconds. The whole sign-off time is recorded in the README.
+     - One step run at ss_cold took 98 CPU-seconds before the first whole run (``signoff sim signoff/gaspix.toml step --corner ss_cold --at spot=5``, 5 ns print step), and the longest whole-macro transient, powerup at ss_cold, takes 103 CPU-seconds. The CI run of 5139 s at commit 5119102, over the 30-minute aim, is recorded in the README with where its time goes, and stays listed in ``signoff/pending``.
 
 Review of the first landed circuit
 ----------------------------------

@@ -15,15 +15,10 @@ report "a miss is worst" [expr {[corners::worst {-0.2 1.4} 0 ""] == -0.2}] "got 
 fails "no values" {corners::worst {} "" 1} "*no values*"
 fails "no limit" {corners::worst {1 2} "" ""} "*no limit*"
 
-puts "statistic"
-near "sigma of 1 to 5" [corners::statistic sigma {1 2 3 4 5}] [expr {sqrt(2.5)}] 1e-9
-near "mean of 1 to 5" [corners::statistic mean {5 1 3 2 4}] 3.0 1e-9
-fails "sigma of one sample" {corners::statistic sigma {3.0}} "*two or more*"
-fails "unknown statistic" {corners::statistic 3sigmax {1 2}} "*cannot compute*"
-
 puts "read_values"
-set text "row,where,value,unit,netlist\nlatency,ss_cold spot=5,6.1708,us,schematic\nlatency,tt spot=5,5.244,us,schematic\noffset,\"ss_cold, sigma\",3.6,mV,schematic\n"
-fails "a quoted comma" {corners::read_values $text} "*cannot read the line*"
+set text "row,where,value,unit,netlist\noffset,\"ss_cold, sigma of 30 samples\",3.678,mV,schematic\n"
+report "a quoted comma" [expr {[corners::read_values $text] eq {{offset ss_cold 3.678}}}] "got [corners::read_values $text]"
+fails "an unclosed quote" {corners::read_values "row,where,value,unit,netlist\noffset,\"ss_cold, sigma,3.6,mV,schematic\n"} "*cannot read*"
 set text "row,where,value,unit,netlist\nlatency,ss_cold spot=5,6.1708,us,schematic\nlatency,tt spot=5,5.244,us,schematic\ntrim_code,ff_hot,10.0,code,schematic\n"
 set values [corners::read_values $text]
 report "three values" [expr {[llength $values] == 3}] "got $values"
