@@ -333,3 +333,9 @@ Sun-angle page committed without its tables
 
 ``por`` edge quoted as 66 ns
    The note on the DAC's kick gave ``por``'s edges as about 66 ns, and the flow's SDC took that figure, so its max-slew check flagged the input buffer on ``por`` (sky130_fd_sc_hd__clkdlybuf4s15_1, 1.5 ns limit) by 64.5 ns. The ``por_edge`` bench drives the routed reset tree from the bias generator with its real loads and finds the release falling in 8.0 ns at tt, 12.3 ns at ss_cold and 6.2 ns at ff_hot at the port, with one clean transition for each edge on every net of the tree. The buffer's output falls in 0.09 to 0.14 ns and the flip-flops' reset pins rise in at most 0.87 ns. The SDC keeps 66 ns as a bound, and the max-slew report on that buffer stays.
+
+``por`` edge bench stepped over the edges
+   The first ``por_edge`` runs at ngspice's default tolerances took one step of about 9 ns across the por cell's whole output edge, and after a 1 ms ramp one 18 ns step crossed the start of the release, so the transition times were not measured. The bench now runs at ``reltol=1e-4 trtol=1``, paces the steps after the ramp with a sine into its own 1 pF capacitor that is not connected to the circuit, and fails if any step crosses more than half of an edge it measures.
+
+Corner table could not read the offset row
+   ``tools/corner_table.tcl`` split ``values.csv`` on every comma, and the sign-off quotes the offset row's place ("ss_cold, sigma of 30 samples"), so the first run on the CI values of 5119102 stopped on that line. The reader now takes a quoted field whole, and a test feeds it a quoted comma and an unclosed quote.
