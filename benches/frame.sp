@@ -34,6 +34,9 @@ rrst_n rst_n_source rst_n 1k
 vcapture capture_source 0 pwl(0 0 {t_capture} 0 {t_capture + 2n} {vdd} {t_capture + 0.5u} {vdd} {t_capture + 0.5u + 2n} 0)
 rcapture capture_source capture 1k
 
+* KLU factors the macro's matrix about four times faster than Sparse
+.options klu
+
 .control
 set num_threads=1
 save pix_rst por vsupply#branch

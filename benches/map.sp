@@ -25,6 +25,12 @@ vselect select 0 0
 vreset reset_source 0 0
 rreset reset_source pix_rst 1k
 
+* Add 1 pS from every node to ground, the size of the default gmin. Without it
+* every point of the sweep falls to gmin stepping in the HSPICE mode, about
+* 8 s a point on the extracted array at tt. KLU factors the macro's matrix
+* faster than Sparse.
+.options rshunt=1e12 klu
+
 .control
 set num_threads=1
 save row_hit0 row_hit1 row_hit2 row_hit3 row_hit4 row_hit5 row_hit6 row_hit7

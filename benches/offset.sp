@@ -5,8 +5,6 @@
 .include ../analog/bias_generator.spice
 .include photodiode.sp
 
-.param rsource=10k
-
 * supply
 vsupply vdd 0 {vdd}
 
@@ -30,20 +28,18 @@ rvth vth_source vth 4.7k
 cvth vth 0 200f
 
 * pd sweep source
-* rsource is raised to 1 Tohm for the transient so that only the photodiode drives pd.
 vsweep pd_source 0 0
-rsweep pd_source pd {rsource}
+rsweep pd_source pd 10k
 
-* lit photodiode, dark for the dc sweep
-xphotodiode pd 0 photodiode iph0=0 iph1=10n tstep=1u
+* dark photodiode
+xphotodiode pd 0 photodiode iph0=0 iph1=0 tstep=1u
 
-* reset, high from 0.1 us to 2 us
-vreset rst_source 0 pwl(0 0 100n 0 101n {vdd} 2u {vdd} 2.001u 0)
+* reset released
+vreset rst_source 0 0
 rreset rst_source rst 1k
 
-* pixel under test, with its supply ammeter
-vmeter vdd vdd_pixel 0
-xdut pd rst vth vbp_pixel row_n col_n vdd_pixel 0 pixel
+* pixel under test
+xdut pd rst vth vbp_pixel row_n col_n vdd 0 pixel
 
 * pull-down drains of the seven other pixels and wire, each line
 xrow_others row_n 0 0 0 sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
@@ -61,7 +57,9 @@ xcol_gate_n col_gate col_hit 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885
 xcol_gate_p col_gate col_hit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ccol_hit col_hit 0 5f
 
-* pull-up gates of the other 14 receivers
+* the other 14 receivers, each line with the drains of its eight pixel pull-downs
+* Without the drains each pull-up sits at exactly zero drain-source voltage,
+* where Newton stalls at every sweep point.
 xidle_receiver1 idle_n1 idle_hit1 vbp_pullup vdd 0 line_receiver
 xidle_receiver2 idle_n2 idle_hit2 vbp_pullup vdd 0 line_receiver
 xidle_receiver3 idle_n3 idle_hit3 vbp_pullup vdd 0 line_receiver
@@ -76,10 +74,29 @@ xidle_receiver11 idle_n11 idle_hit11 vbp_pullup vdd 0 line_receiver
 xidle_receiver12 idle_n12 idle_hit12 vbp_pullup vdd 0 line_receiver
 xidle_receiver13 idle_n13 idle_hit13 vbp_pullup vdd 0 line_receiver
 xidle_receiver14 idle_n14 idle_hit14 vbp_pullup vdd 0 line_receiver
+xidle_pulldowns1 idle_n1 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns2 idle_n2 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns3 idle_n3 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns4 idle_n4 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns5 idle_n5 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns6 idle_n6 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns7 idle_n7 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns8 idle_n8 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns9 idle_n9 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns10 idle_n10 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns11 idle_n11 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns12 idle_n12 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns13 idle_n13 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xidle_pulldowns14 idle_n14 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+
+* Add 1 pS from every node to ground, the size of the default gmin, and factor
+* with KLU. Without both, the beta multiplier's loop sends nearly every sweep
+* point of some samples to gmin stepping in the HSPICE mode.
+.options rshunt=1e12 klu
 
 .control
 set num_threads=1
-save v(pd) v(vth) v(row_n) v(row_hit) v(col_hit) i(vmeter) v(vdd)
+save v(pd) v(vth) v(row_n) v(vdd)
 
 * find vth at this corner
 op
@@ -88,37 +105,20 @@ let vhalf = v(vdd)/2
 set vhalf = $&vhalf
 
 * sweep pd upwards, coarse then fine, trip where row_n falls through vdd/2
-* Keep the sweeps short, because every dc point is slow in the HSPICE-compatible mode.
+* A sweep point can cost a whole operating point in the HSPICE mode (about
+* 400 Newton iterations), so keep the sweeps short.
 * The trip is taken on row_n, because the OTA output rises only to vth plus one
 * Vsg, barely above vdd/2 at ff and 70 C.
 let start = vth_op - 0.06
 let stop = vth_op + 0.06
-dc vsweep $&start $&stop 1m
+dc vsweep $&start $&stop 4m
 meas dc coarse_trip_v when v(row_n)=$vhalf fall=1
-let start = coarse_trip_v - 2m
-let stop = coarse_trip_v + 2m
-dc vsweep $&start $&stop 0.05m
+let start = coarse_trip_v - 2.5m
+let stop = coarse_trip_v + 2.5m
+dc vsweep $&start $&stop 0.125m
 meas dc pd_trip_v find v(pd) when v(row_n)=$vhalf fall=1
 meas dc vth_v find v(vth) when v(row_n)=$vhalf fall=1
 let offset_mv = (pd_trip_v - vth_v)*1000
 print offset_mv
-
-* charge pd at 10 nA from reset
-alterparam rsource=1e12
-reset
-tran 2n 10u
-meas tran pixel_current_a avg i(vmeter) from=1.5u to=1.95u
-let pixel_current_na = pixel_current_a*1e9
-meas tran t_vth when v(pd)=v(vth) cross=1 td=2.01u
-meas tran t_line when v(row_n)=$vhalf fall=1 td=2.01u
-meas tran t_row_hit when v(row_hit)=$vhalf rise=1 td=2.01u
-meas tran t_col_hit when v(col_hit)=$vhalf rise=1 td=2.01u
-let comparator_delay_us = (t_line - t_vth)*1e6
-let t_hit = t_row_hit
-if t_col_hit > t_row_hit
-  let t_hit = t_col_hit
-end
-let line_delay_us = (t_hit - t_line)*1e6
-print pixel_current_na comparator_delay_us line_delay_us
 .endc
 .end

@@ -20,7 +20,7 @@ GASPIX power-up in continuous mode, capture every 5 us
 .param period = 5u
 .param first_capture = {max(period, ramp - period)}
 .param stop = {ramp + 150u}
-.param max_step = {max(50n, ramp / 1000)}
+.param max_step = {max(200n, ramp / 1000)}
 .csparam period = {period}
 .csparam first_capture = {first_capture}
 .csparam stop = {stop}
@@ -45,10 +45,13 @@ rrst_n rst_n_source rst_n 1k
 vcapture capture_source 0 pulse(0 {vdd} {first_capture} 2n 2n {0.5u - 2n} {period})
 rcapture capture_source capture 1k
 
+* KLU factors the macro's matrix about four times faster than Sparse
+.options klu
+
 .control
 set num_threads=1
 save por pd_ref row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid
-* Cap the step at the print step on a fast ramp, and let it grow on a slow one
+* Cap the step at 200 ns on a fast ramp, and let it grow on a slow one
 tran 50n $&stop 0 $&max_step
 
 let half = supply_voltage / 2

@@ -11,6 +11,10 @@
 .nodeset v(xbias.nbias)=0.5 v(xbias.pbias)=0.8
 
 .option method=gear
+
+* KLU factors the fixture's matrix faster than Sparse, which matters when the
+* core never starts and the run crawls through leakage
+.options klu
 .tran 10n {(ramp_us+120)*1u} 0 {0.1u+ramp_us*0.9n}
 
 .control

@@ -33,6 +33,9 @@ rrst_n rst_n_source rst_n 1k
 vcapture capture_source 0 pwl(0 0 {t_capture} 0 {t_capture + 2n} {vdd} {t_capture + 0.5u} {vdd} {t_capture + 0.5u + 2n} 0)
 rcapture capture_source capture 1k
 
+* KLU factors the macro's matrix about four times faster than Sparse
+.options klu
+
 .control
 set num_threads=1
 save row_hit0 row_hit1 row_hit2 row_hit3 row_hit4 row_hit5 row_hit6 row_hit7
@@ -44,7 +47,8 @@ save row_hit0 row_hit1 row_hit2 row_hit3 row_hit4 row_hit5 row_hit6 row_hit7
 * 32 us) part charged, so por stays high through the frame. Run it 100 us
 * instead, so the macro starts settled, as a part powered up long ago.
 optran 1 1 1 1u 100u 0
-tran 20n $&watch_stop
+* Let the step grow to 100 ns between edges
+tran 20n $&watch_stop 0 100n
 .endc
 
 .include readout.sp

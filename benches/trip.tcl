@@ -35,6 +35,7 @@ proc write_deck {name parameters control} {
     puts $handle [inline [file join $root benches photodiode.sp]]
     puts $handle $parameters
     puts $handle [inline [file join $root benches trip_fixture.sp]]
+    puts $handle ".options klu"
     puts $handle ".control\nset num_threads=1\n$control\n.endc\n.end"
     close $handle
     return $deck
@@ -126,9 +127,11 @@ set probes ""
 for {set pixel 0} {$pixel < 64} {incr pixel} {
     append probes " v(xtop.xarray.x_r[expr {$pixel / 8}]_c[expr {$pixel % 8}]${separator}out)"
 }
-set control "dc ilight 0.2n 3.2n 0.025n\nset wr_singlescale\nset wr_vecnames\nwrdata sweep_points.txt$probes"
+# The sweep spans 0.4 to 2.4 nA, beyond the trip row's 0.6 to 1.6 nA, so that every
+# pixel's output swings fully inside it
+set control "dc ilight 0.4n 2.4n 0.025n\nset wr_singlescale\nset wr_vecnames\nwrdata sweep_points.txt$probes"
 puts "trip: sweep at $supply V and $env(SIGNOFF_TEMP) C"
-simulate [write_deck sweep ".param trim_code = $trim_code trim_test_level = 0 iph = 0.2n" $control]
+simulate [write_deck sweep ".param trim_code = $trim_code trim_test_level = 0 iph = 0.4n" $control]
 
 # Find each pixel's trip point at the middle of its own output swing
 if {[catch {

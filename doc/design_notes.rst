@@ -18,6 +18,8 @@ Trip point taken at the OTA output
 Offset sweep slow in signoff's HSPICE mode
    Each DC point ran about 18 times slower under signoff's init, so a sample took 64 s. The bench finds vth with an operating point and then sweeps pd over 60 mV in 1 mV steps and 2 mV in 0.05 mV steps, about 12 s a sample.
 
+   With the enlarged bias core and mismatch, a sample took up to 320 s, and the 90 samples held all eight cores for about 20 minutes of the CI run of 5119102. In the HSPICE mode a sweep point that Newton can't reach from the one before costs a whole operating point, and nearly every point of some samples also fell through to gmin stepping (204 times in 202 points, seed 2 at ss_cold, 95 s). Two parts of the bench set it off. A 1 Tohm resistor from pbias or nbias to ground brought that sample's sweep back to Newton, so the beta multiplier's loop is one. The idle receivers were the other: their lines had no pull-downs, so each pull-up sat at exactly zero drain-source voltage, and without them a sample that still failed every point ran in 4 s with the same offset to 0.1 uV. The bench now sets ``rshunt = 1e12`` (1 pS on every node, the size of the default gmin) and KLU, and each idle line carries the drains of its eight pixel pull-downs, as in the array. The shunt moved two samples' offsets by 7 uV, and 30 samples at ss_cold gave a sigma of 3.6778 mV against 3.6784 mV before, in 5 to 29 s each (``signoff sim signoff/gaspix.toml offset --corner ss_cold``). The sweeps now take 4 mV steps over 120 mV and 0.125 mV steps over 5 mV. The 10 us charging transient that printed the pixel's current and delays was left out, because no row, record or document reads them.
+
 Bias generator and line receiver
 --------------------------------
 
@@ -316,6 +318,8 @@ A mismatch seed started its frame with ``por`` high
 Map sweep slow at ss_cold
    The map bench's DC sweep moves the light from one pixel to the next in one step, which carries a Schmitt receiver across its hysteresis, so every point falls back to gmin stepping. One run takes about 2.5 CPU-minutes at tt and 8 at ss_cold on the extracted array (``map``, one thread). A four times finer sweep still needed gmin stepping at most points, ``itl2 = 300`` still needed it at every point (298 s at ss_cold, on a loaded machine), and fixed gmin steps fell through to source stepping. The bench is unchanged, and it sets the pixel array's share of the CI time.
 
+   In the CI run of 5119102 the run at ss_cold took about 13 minutes and the planted missing via's about 16. With ``rshunt = 1e12``, as in the offset bench, the run at tt needed gmin stepping once and took 57 s against 8.3 minutes, and every receiver output agreed with the old run's to 69 nV. At ff_hot and ss_cold 33 and 51 of the 64 points still needed it (274 s and about 590 s), because there the Schmitt receivers' jump is what Newton can't follow. KLU factors each of those steps faster, and the three corners took 88 to 196 s in one ``make signoff`` of the work tree with these changes.
+
 Centroid testbench judged by its last line
    The first CI run failed because the Makefile read the testbench's last line, which is the simulator's ``$finish`` note, not the count. The Makefile now looks for the ``N passed, 0 failed`` line.
 
@@ -339,3 +343,15 @@ Sun-angle page committed without its tables
 
 Corner table could not read the offset row
    ``tools/corner_table.tcl`` split ``values.csv`` on every comma, and the sign-off quotes the offset row's place ("ss_cold, sigma of 30 samples"), so the first run on the CI values of 5119102 stopped on that line. The reader now takes a quoted field whole, and a test feeds it a quoted comma and an unclosed quote.
+
+Sign-off over its 30-minute aim
+   The CI run of 5119102 took 5139 s for ``make check`` and 403 CPU-minutes, against 30 minutes on 8 cores and 120 CPU-minutes. The offset and map sweeps (above) took most of it, and the whole-macro runs the rest. These changes bring it inside:
+
+   - The macro's operating point converged by gmin stepping after Newton's 100 iterations, 877 iterations and 8.8 s in a step run at tt. Given 500, Newton reaches it in 259 iterations and 3.4 s, and every node agreed to nanovolts except one node inside the off stack of ``por``'s Schmitt trigger (0.9 mV). ``signoff/gaspix.toml`` sets ``itl1 = 500`` for every run.
+   - KLU factors the macro's 9,000 equations about four times faster than Sparse. In a powerup run at tt the factor time fell from 45.7 to 11.0 s and the run from 127 to 82 s. The frame, step, powerup, startup, map, offset and trip decks set it. It is not set for the whole configuration, because it made the ``por_edge`` bench's gear transient at ``reltol = 1e-4`` about six times slower (403 to 449 s a run against 60 to 73 s).
+   - The step bench lets its step grow to 100 ns between edges, which cut a run at tt, spot 5, from 1199 to 344 time points and from 41 to 24 s with the same codes and background count. The powerup bench's step on a fast ramp may now reach 200 ns, which cut its 10 us ramp at tt from 213 to 133 s with the same 12 exact captures, no false capture and ``por`` falling at 94.77 us against 94.70 us.
+   - The trip sweep now spans 0.4 to 2.4 nA in 81 points instead of 0.2 to 3.2 nA in 121, still beyond the trip row's limits on both sides. At tt, 0 C and 1.62 V it reads 0.9611 nA against 0.9613 nA. The trim search still steps all 32 codes and takes about half of each trip run.
+   - With the start-up dead (the planted fault), the startup run at ff_hot crawls through leakage for its whole record, 338 s with Sparse and 274 s with KLU. It sets the time of the faults check.
+
+   One ``make signoff`` of the work tree with these changes took 1297 s and 95 CPU-minutes (``signoff/gaspix.toml`` 614 s for its rows and 252 s for its faults, ``signoff/pixel_array.toml`` 202 s and 227 s), and every row read as in the CI run of 5119102 within 0.3%. The README gives the CI run on a clean clone.
+
