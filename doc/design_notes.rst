@@ -353,5 +353,5 @@ Sign-off over its 30-minute aim
    - The trip sweep now spans 0.4 to 2.4 nA in 81 points instead of 0.2 to 3.2 nA in 121, still beyond the trip row's limits on both sides. At tt, 0 C and 1.62 V it reads 0.9611 nA against 0.9613 nA. The trim search still steps all 32 codes and takes about half of each trip run.
    - With the start-up dead (the planted fault), the startup run at ff_hot crawls through leakage for its whole record, 338 s with Sparse and 274 s with KLU. It sets the time of the faults check.
 
-   One ``make signoff`` of the work tree with these changes took 1297 s and 95 CPU-minutes (``signoff/gaspix.toml`` 614 s for its rows and 252 s for its faults, ``signoff/pixel_array.toml`` 202 s and 227 s), and every row read as in the CI run of 5119102 within 0.3%. The README gives the CI run on a clean clone.
+   One ``make signoff`` of the work tree with these changes took 1297 s and 95 CPU-minutes (``signoff/gaspix.toml`` 614 s for its rows and 252 s for its faults, ``signoff/pixel_array.toml`` 202 s and 227 s), and every row read as in the CI run of 5119102 within 0.3%. The CI run on a clean clone of 43303d5 took 1211 s and 84 CPU-minutes for ``make check``, with both configurations ending SIGNOFF PASS, and the README gives where its time goes.
 
