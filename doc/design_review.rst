@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand against the kit's model files and reported only faults they could show. Each finding is kept below with its fix and the run that covers it. Where the covering run belongs to a later part of the work, it is listed in ``signoff/pending`` and the table says so.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases as calculations against the kit's model files, with no simulation, and reported only faults they could show. Each finding is kept below with its fix and the run that covers it. Where the covering run belongs to a later part of the work, it is listed in ``signoff/pending`` and the table says so.
 
 .. list-table::
    :header-rows: 1

@@ -144,8 +144,8 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/dead_startup.patch` | the start-up transistor's gate wired to vss, so the beta multiplier is never kicked | row `startup` |
-| `tests/faults/pixel_tail_half.patch` | five of the ten pixel tail sink units, so each comparator runs at half its tail current | row `pixel_tail` of the bias bench, which reads 0.44 to 0.46 of the design ratio against 0.88 to 0.92 without the fault |
-| `tests/faults/short_last_line.patch` | the centroid's last-line search stops one line short | row `logic`, which read 40 failures when the patch was applied by hand |
+| `tests/faults/pixel_tail_half.patch` | five of the ten pixel tail sink units, so each comparator runs at half its tail current | row `pixel_tail` of the bias bench, which read 0.4404 to 0.4633 of the design ratio under the fault in the CI run of 43303d5, against 0.8758 to 0.9214 without it |
+| `tests/faults/short_last_line.patch` | the centroid's last-line search stops one line short | row `logic`, which read 40 failures under the fault in the CI run of 43303d5 |
 | `tests/faults/missing_via.patch` | the via between pixel 3,4's row pull-down and row_n3 left out | LVS and row `pixel_map` of `signoff/pixel_array.toml` |
 
 In the CI run of 43303d5 every fault was caught: three of three in `signoff/gaspix.toml` and two of two in `signoff/pixel_array.toml`.
