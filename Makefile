@@ -10,7 +10,7 @@ SPOT ?= 5
 CORNER ?= tt
 SEED_JOBS ?= 3
 
-.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings logic sun-sweep latency-sweep trip-sweep clean
+.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings logic sun-sweep latency-sweep trip-sweep powerup-slow clean
 
 all: netlist rtl layout
 
@@ -53,11 +53,11 @@ layout-png: build/layout/pixel_array.gds
 # Regenerate the generated sources and compare them with the committed ones
 generated:
 	@mkdir -p build/generated
-	@for file in analog/pixel_array.spice benches/spots.sp benches/light.sp benches/select.sp xschem/gaspix.sch xschem/pixel_array.sym; do cp $$file build/generated/; done
+	@for file in analog/pixel_array.spice benches/spots.sp benches/light.sp benches/select.sp benches/graded_spot.sp xschem/gaspix.sch xschem/pixel_array.sym; do cp $$file build/generated/; done
 	tclsh tools/pixel_array.tcl
 	tclsh tools/spots.tcl
 	tclsh tools/xschem_top.tcl
-	@status=0; for file in analog/pixel_array.spice benches/spots.sp benches/light.sp benches/select.sp xschem/gaspix.sch xschem/pixel_array.sym; do \
+	@status=0; for file in analog/pixel_array.spice benches/spots.sp benches/light.sp benches/select.sp benches/graded_spot.sp xschem/gaspix.sch xschem/pixel_array.sym; do \
 	  cmp -s $$file build/generated/$$(basename $$file) || { echo "generated: $$file differs from its generator's output"; status=1; }; \
 	done; exit $$status
 
@@ -77,6 +77,7 @@ tests: all generated build/rtl/centroid_tb.vvp
 	tclsh tests/test_corner_table.tcl
 	tclsh tests/test_bias.tcl
 	tclsh tests/test_edges.tcl
+	tclsh tests/test_release.tcl
 
 # Run the sign-off on every configuration
 signoff: all
@@ -128,6 +129,10 @@ latency-sweep:
 # Trip photocurrent against temperature at both supplies, recorded in doc/trip_sweep.rst
 trip-sweep: all
 	tclsh tools/trip_sweep.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"
+
+# Power-up on a 5 ms ramp with rst_n tied to the supply, three corners at once, recorded in doc/powerup_slow.rst
+powerup-slow: all
+	tclsh tools/powerup_slow.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"
 
 # Logic testbench and reset test around the macro model, compiled afresh each run
 logic:

@@ -1,5 +1,5 @@
 * bias generator
-.subckt bias_generator vbp_pixel vbp_pullup ibias_buf ibias_dac por vdd vss
+.subckt bias_generator vbp_pixel vbp_pullup ibias_buf ibias_dac por ready trim_test vdd vss
 
 * Beta multiplier core
 * Build every current mirrored from nbias out of the 10 nA unit, because the
@@ -250,5 +250,34 @@ xsn3 vdd porb sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 * the DAC into ibias_dac and kicked the 10 nA sink 4% at each release.
 xbp por porb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn por porb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Release timer
+* pd_ref relaxes from the boost with C n VT / I_ref, about 3 us at ss_cold,
+* so hold ready low while por or trim_test is high and for about five of
+* those after both fall. The drain is the same 10 nA unit that sets I_ref
+* through the DAC, so the wait tracks the threshold's time constant.
+xtestp testb trim_test vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtestn testb trim_test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdpor settle porb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdtest settle testb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsettledrain settle nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsettlecap vdd settle sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   ; about 145 fF, 1.5 times the 1 mV settling of pd_ref at ff, 70 C
+
+* Release Schmitt trigger
+xrp1 rp settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp2 settled settle rp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp3 vss settled rp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrn1 rn settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrn2 settled settle rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrn3 vdd settled rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ready driver
+* Minimum-length stages give the logic's clear an edge well inside the cell
+* library's 1.5 ns limit. ready feeds only the logic, so its edge reaches no
+* bias line.
+xreadybp readyb settled vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreadybn readyb settled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreadyp ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadyn ready readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias_generator

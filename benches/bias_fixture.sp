@@ -6,7 +6,7 @@ rsupply supply vdd 1
 vbias vdd vdd_bias 0
 
 * Measure the bias generator's own current
-xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por vdd_bias 0 bias_generator
+xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por ready 0 vdd_bias 0 bias_generator
 
 * Load vbp_pixel with 64 pixel tails
 cpixwire vbp_pixel 0 250f
@@ -119,3 +119,6 @@ rtester tester iref_test 10k
 
 * Load por with its wire
 cporwire por 0 20f
+
+* Load ready with its wire and the logic input
+creadywire ready 0 20f

@@ -13,7 +13,7 @@
 vsupply vdd 0 {vdd}
 
 * bias, with a copy of the DAC reference diode on ibias_dac
-xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por vdd 0 bias_generator
+xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por ready 0 vdd 0 bias_generator
 xdac_reference1 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_reference2 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_reference3 ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58

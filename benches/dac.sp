@@ -13,11 +13,12 @@
 vsupply vdd 0 pwl(0 {vdd * (1 - ramp)} 10u {vdd})
 
 * bias, with the buffer diode and gate wiring as loads
-xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por vdd 0 bias_generator
+xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por ready trim_test vdd 0 bias_generator
 xbuffer_diode ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cpixel_wire vbp_pixel 0 250f
 cpullup_wire vbp_pullup 0 100f
 cpor_wire por 0 20f
+cready_wire ready 0 20f
 
 * trim pins and trim_test through 1 k
 .include trim_pins.sp

@@ -47,7 +47,9 @@ save pix_rst por vsupply#branch
 * operating point by a pseudo-transient from zero charge. Its default 10 us
 * leaves the power-on delay cap (200 fF from vdd, drained by 10 nA, about
 * 32 us) part charged, so por stays high through the frame. Run it 100 us
-* instead, so the macro starts settled, as a part powered up long ago.
+* instead, so the macro starts settled, as a part powered up long ago. At
+* ss_cold, with the pseudo-transient forced, ready is then high and the
+* frame reads as it does from Newton's operating point.
 optran 1 1 1 1u 100u 0
 let stop_time = read_time + 0.2u
 tran 20n $&stop_time

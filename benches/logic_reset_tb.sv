@@ -13,19 +13,23 @@ module logic_reset_tb;
   logic       por = 1'b0;
   logic       capture = 1'b0;
   logic       rst_n = 1'b1;
+  logic       ready;
   logic [7:0] row_hit, col_hit;
   logic [3:0] row_code, col_code;
   logic       valid, no_sun;
 
   int         unknowns = 0;
 
-  gaspix_model #(.STEP(25e-9)) dut (.*);
+  // the model's release wait after por and trim_test fall, its typical value
+  localparam real RELEASE_WAIT = 21.2e-6;
+
+  gaspix_model #(.STEP(25e-9), .RELEASE_WAIT(RELEASE_WAIT)) dut (.*);
 
   // Count output bits that are X or Z
   task automatic count_unknowns(input string name);
-    logic [25:0] outputs;
+    logic [26:0] outputs;
     int found = 0;
-    outputs = {row_hit, col_hit, row_code, col_code, valid, no_sun};
+    outputs = {ready, row_hit, col_hit, row_code, col_code, valid, no_sun};
     for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) found++;
     if (found > 0)
@@ -55,7 +59,21 @@ module logic_reset_tb;
     count_unknowns("por high at power-up");
     por = 1'b0;
     #200;
-    count_unknowns("por released");
+    count_unknowns("por released, ready still low");
+    #(RELEASE_WAIT * 1e9);
+    count_unknowns("ready risen after the wait");
+
+    // Power up under trim_test alone
+    $display("logic_reset: trim_test alone");
+    power_cycle();
+    trim_test = 1'b1;
+    #200;
+    count_unknowns("trim_test high");
+    trim_test = 1'b0;
+    #200;
+    count_unknowns("trim_test released, ready still low");
+    #(RELEASE_WAIT * 1e9);
+    count_unknowns("ready risen after the wait");
 
     // Power up under rst_n alone
     $display("logic_reset: rst_n alone");

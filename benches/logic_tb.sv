@@ -5,6 +5,9 @@ module logic_tb;
 
   localparam real LIT = 10e-9;
   localparam real DARK = 100e-12;
+  // the model's release wait after por and trim_test fall, its typical value
+  localparam real RELEASE_WAIT = 21.2e-6;
+  localparam real WAIT_NS = RELEASE_WAIT * 1e9;
 
   real        photocurrent [0:63];
   real        temperature = 27.0;
@@ -16,6 +19,7 @@ module logic_tb;
   logic       por = 1'b1;
   logic       capture = 1'b0;
   logic       rst_n = 1'b0;
+  logic       ready;
   logic [7:0] row_hit, col_hit;
   logic [3:0] row_code, col_code;
   logic       valid, no_sun;
@@ -28,7 +32,7 @@ module logic_tb;
 
   // Step the model at 25 ns, coarse for the analog but ample for the logic,
   // so the bench runs in about a CPU-minute
-  gaspix_model #(.STEP(25e-9)) dut (.*);
+  gaspix_model #(.STEP(25e-9), .RELEASE_WAIT(RELEASE_WAIT)) dut (.*);
 
   // Record the lines as the logic sees them on each rising edge
   always @(posedge capture) begin
@@ -101,6 +105,34 @@ module logic_tb;
     end
   endtask
 
+  // Check the release output
+  task automatic expect_ready(input string name, input logic expected);
+    checks++;
+    if (ready !== expected) begin
+      failures++;
+      $display("FAIL %s: ready %b, expected %b", name, ready, expected);
+    end
+  endtask
+
+  // Capture through the release wait, which starts now, until 1 us before it
+  // ends; the logic is held clear, so every capture reads clear. Then check
+  // ready just before and after the wait's end, and that the flags stay low
+  // until the next capture.
+  task automatic through_wait(input string name);
+    realtime start;
+    start = $realtime;
+    for (int index = 0; 1000.0 + 2000.0 * index + 600.0 <= WAIT_NS - 1000.0; index++) begin
+      #(start + 1000.0 + 2000.0 * index - $realtime);
+      pulse_capture();
+      expect_clear($sformatf("capture %.1f us after %s falls", (1000.0 + 2000.0 * index) / 1000.0, name));
+    end
+    #(start + WAIT_NS - 100.0 - $realtime);
+    expect_ready($sformatf("ready 0.1 us before the wait after %s ends", name), 1'b0);
+    #200;
+    expect_ready($sformatf("ready 0.1 us after the wait after %s ends", name), 1'b1);
+    expect_clear($sformatf("ready risen after %s, no capture yet", name));
+  endtask
+
   // Light a set of pixels over the background
   task automatic light(input logic [63:0] lit, input real lit_current, input real dark_current);
     for (int pixel = 0; pixel < 64; pixel++)
@@ -142,6 +174,7 @@ module logic_tb;
     pix_rst = 1'b0;
     light('1, 1e-6, 1e-6);
     #20003;
+    expect_ready("ready low while por is high", 1'b0);
     repeat (3) begin
       pulse_capture();
       expect_clear("capture while por is high");
@@ -151,11 +184,41 @@ module logic_tb;
       failures++;
       $display("FAIL power-up: the lit array drove no false full-array lines");
     end
+
+    // Light spot 5 while por is high, then capture through the wait after
+    // por falls, while the boosted threshold relaxes and the spot's lines rise
+    $display("logic: release wait after por");
+    pix_rst = 1'b1;
+    light(spot(2, 3, 3), LIT, DARK);
+    #1003 pix_rst = 1'b0;
+    #10000 pulse_capture();
+    expect_clear("spot lit while por is high");
     por = 1'b0;
-    #2000;
-    expect_clear("por released, no capture yet");
+    through_wait("por");
     pulse_capture();
-    expect_lines("fully lit after por", 8'hff, 8'hff);
+    expect_lines("spot 5 after the wait after por", 8'b0001_1100, 8'b0011_1000);
+
+    // The same for trim_test, raised during operation
+    $display("logic: trim_test and the release wait after it");
+    trim_test = 1'b1;
+    #100;
+    expect_ready("ready low while trim_test is high", 1'b0);
+    expect_clear("trim_test raised during operation");
+    // Hold it past the release wait, as a trim does
+    repeat (3) begin
+      #10000 pulse_capture();
+      expect_clear("capture while trim_test is high");
+    end
+    expect_ready("ready low while trim_test stays high past the wait", 1'b0);
+    trim_test = 1'b0;
+    through_wait("trim_test");
+    pulse_capture();
+    expect_lines("spot 5 after the wait after trim_test", 8'b0001_1100, 8'b0011_1000);
+
+    // A fully lit array after the release
+    light('1, 1e-6, 1e-6);
+    #2000 pulse_capture();
+    expect_lines("fully lit after the release", 8'hff, 8'hff);
 
     // Clear on rst_n, flags low until the first capture
     $display("logic: rst_n clears");
@@ -166,15 +229,19 @@ module logic_tb;
     #100;
     expect_clear("rst_n released, no capture yet");
 
-    // Clear on por during operation
+    // Clear on por during operation, until the wait after it ends
     pulse_capture();
     expect_lines("fully lit", 8'hff, 8'hff);
     por = 1'b1;
     #100;
+    expect_ready("ready low once por is raised", 1'b0);
     expect_clear("por raised during operation");
     por = 1'b0;
     #100;
     expect_clear("por released, no capture since");
+    #(WAIT_NS);
+    expect_ready("ready high after the wait", 1'b1);
+    expect_clear("ready risen, no capture since");
 
     // Every pixel alone, so every line alone
     $display("logic: each pixel alone");
@@ -236,7 +303,7 @@ module logic_tb;
     expect_lines("after the lines settled", 8'b0001_1100, 8'b0011_1000);
 
     // Release rst_n while capture is high
-    $display("logic: rst_n and por released while capture is high");
+    $display("logic: rst_n and ready released while capture is high");
     rst_n = 1'b0;
     #100 capture = 1'b1;
     #100 rst_n = 1'b1;
@@ -245,20 +312,20 @@ module logic_tb;
     expect_clear("rst_n released while capture is high");
     pulse_capture();
     expect_lines("next capture after rst_n", row_sampled, col_sampled);
+    // ready rises while capture is high, at the end of the wait after a por pulse
     por = 1'b1;
-    #100 capture = 1'b1;
     #100 por = 1'b0;
-    #200 capture = 1'b0;
+    #(WAIT_NS - 100) capture = 1'b1;
+    expect_ready("ready low 0.1 us before the wait ends", 1'b0);
+    #200;
+    expect_ready("ready high with capture high", 1'b1);
+    #100 capture = 1'b0;
     #100;
-    expect_clear("por released while capture is high");
+    expect_clear("ready released while capture is high");
     pulse_capture();
-    // The boost under por has raised vth, so the dimmer pixels may still be recovering
-    expect_lines("next capture after por", row_sampled, col_sampled);
-    checks++;
-    if (!(|row_sampled) || (row_sampled & ~8'b0001_1100) != 0 || (col_sampled & ~8'b0011_1000) != 0) begin
-      failures++;
-      $display("FAIL next capture after por: lines %b %b", row_sampled, col_sampled);
-    end
+    // The boost under por raised vth for 100 ns, and the wait covers its recovery
+    expect_lines("next capture after ready", row_sampled, col_sampled);
+    expect_lines("next capture after ready reads the spot", 8'b0001_1100, 8'b0011_1000);
 
     $display("logic: %0d checks", checks);
     $display("failures = %0d", failures);

@@ -21,7 +21,7 @@ xtop vdd vss
 + pd48 pd49 pd50 pd51 pd52 pd53 pd54 pd55 pd56 pd57 pd58 pd59 pd60 pd61 pd62 pd63
 + pd_ref iref_test pix_rst trim0 trim1 trim2 trim3 trim4 trim_test
 + row_hit0 row_hit1 row_hit2 row_hit3 row_hit4 row_hit5 row_hit6 row_hit7
-+ col_hit0 col_hit1 col_hit2 col_hit3 col_hit4 col_hit5 col_hit6 col_hit7 por gaspix
++ col_hit0 col_hit1 col_hit2 col_hit3 col_hit4 col_hit5 col_hit6 col_hit7 por ready gaspix
 
 .include spot_geometry.sp
 .include spots.sp

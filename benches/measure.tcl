@@ -408,3 +408,20 @@ proc measure::read_printed {path} {
     }
     return $values
 }
+
+# Return the largest deviation, in percent of its reference, of any waveform
+# from its reference at time t
+proc measure::deviation_pct_at {times columns references t} {
+    if {[llength $columns] == 0 || [llength $columns] != [llength $references]} {
+        error "measure: deviation_pct_at needs one reference a waveform"
+    }
+    set largest 0.0
+    foreach values $columns reference $references {
+        if {![string is double -strict $reference] || $reference == 0.0} {
+            error "measure: a reference of '$reference' leaves no deviation in percent"
+        }
+        set value [value_at $times $values $t]
+        set largest [expr {max($largest, 100.0 * abs($value - $reference) / abs($reference))}]
+    }
+    return $largest
+}

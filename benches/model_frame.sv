@@ -31,6 +31,7 @@ module model_frame #(
   logic       por = 1'b0;
   logic       capture = 1'b0;
   logic       rst_n = 1'b0;
+  logic       ready;
   logic [7:0] row_hit, col_hit;
   logic [3:0] row_code, col_code;
   logic       valid, no_sun;

@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vground vss 0 0
 
-xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por vdd vss bias_generator
+xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por ready trim_test vdd vss bias_generator
 
 * the bias generator's other loads, as in the macro
 .include trim_pins.sp
@@ -19,3 +19,4 @@ xpdref pd_ref vss photodiode iph0=0 iph1=0 tstep=1
 cwire_vth vth vss 20f
 cwire_pixel vbp_pixel vss 20f
 cload_por por vss 5f
+cload_ready ready vss 5f

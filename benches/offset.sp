@@ -9,7 +9,7 @@
 vsupply vdd 0 {vdd}
 
 * bias
-xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por vdd 0 bias_generator
+xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por ready 0 vdd 0 bias_generator
 
 * tails of the other 63 pixels, as one wide device
 xtail_load vdd vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=4 ad=18.27 as=18.27 pd=126.58 ps=126.58
@@ -19,6 +19,7 @@ xtail_load vdd vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=4 ad=18.27 as=18
 xbuffer_diode ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdac_diode ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cpor por 0 5f
+cready ready 0 5f
 
 * vth at Voc of the photodiode model for 1 nA and the run temperature
 .param is_ref=2f n_ref=1.05 eg_ref=1.12 xti_ref=3 iref=1n

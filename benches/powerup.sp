@@ -1,6 +1,9 @@
 GASPIX power-up in continuous mode, capture every 5 us
 * The anodes sit at their Voc before the supply rises. A capture may miss the spot
 * while pd_ref settles, but must never report valid with wrong codes.
+* With rst_n_tied = 1 the host has no supply supervisor: rst_n follows the
+* supply from t = 0, so only por and ready hold the logic clear, and on a slow
+* ramp the logic runs while the supply and the threshold still rise.
 
 .include ../analog/pixel.spice
 .include ../analog/line_receiver.spice
@@ -18,7 +21,8 @@ GASPIX power-up in continuous mode, capture every 5 us
 .param ramp_us = 10
 .param ramp = {ramp_us*1u}
 .param period = 5u
-.param first_capture = {max(period, ramp - period)}
+.param rst_n_tied = 0
+.param first_capture = {rst_n_tied > 0.5 ? period : max(period, ramp - period)}
 .param stop = {ramp + 150u}
 .param max_step = {max(200n, ramp / 1000)}
 .csparam period = {period}
@@ -34,14 +38,18 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 vreset reset_source 0 0
 rreset reset_source pix_rst 1k
 
-* Release the logic reset at the ramp end, as a supply supervisor would. The RTL's
-* bridges switch at half the final supply, so they can't show logic below 1.62 V.
+* Release the logic reset at the ramp end, as a supply supervisor would, or
+* with rst_n_tied = 1 tie rst_n to the supply through 1 kohm from t = 0. The
+* RTL's bridges switch at half the final supply, so they can't show logic below
+* 1.62 V.
 vrst_n rst_n_source 0 pwl(0 0 {ramp} 0 {ramp + 2n} {vdd})
-rrst_n rst_n_source rst_n 1k
+rrst_n rst_n_source rst_n {rst_n_tied > 0.5 ? 1e12 : 1k}
+rrst_n_tied supply rst_n {rst_n_tied > 0.5 ? 1k : 1e12}
 
 * Capture high for 0.5 us every period
 * The logic is held in reset until the ramp ends, so a slow ramp starts the
-* captures one period before its end.
+* captures one period before its end. With rst_n tied they start at the first
+* period.
 vcapture capture_source 0 pulse(0 {vdd} {first_capture} 2n 2n {0.5u - 2n} {period})
 rcapture capture_source capture 1k
 
@@ -50,7 +58,7 @@ rcapture capture_source capture 1k
 
 .control
 set num_threads=1
-save por pd_ref row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid
+save por vdd pd_ref row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid
 * Cap the step at 200 ns on a fast ramp, and let it grow on a slow one
 tran 50n $&stop 0 $&max_step
 
@@ -101,10 +109,12 @@ while read_time lt stop
   let read_time = read_time + period
 end
 
-* por release, for the datasheet
-let por_fall_us = -1
-meas tran por_fall_us when v(por)=$&half fall=last
-let por_fall_us = por_fall_us * 1e6
+* por release and the supply there, for the datasheet
+let por_fall_s = -1
+meas tran por_fall_s when v(por)=$&half fall=last
+let por_supply_v = -1
+meas tran por_supply_v find v(vdd) at=$&por_fall_s
+let por_fall_us = por_fall_s * 1e6
 
 if unread gt 0
   echo "powerup: $&unread logic outputs could not be read"

@@ -66,3 +66,36 @@ if {[catch {measure::last_fall [dict get $por_table time] [dict get $por_table v
 }
 puts [format "por_fall_us = %.4g" [expr {$released * 1e6}]]
 puts [format "por_margin_us = %.4g" [expr {($released - $settled) * 1e6}]]
+
+# Compare the bias at por's fall with its live state at the supply there
+# On a slow ramp por falls while the supply still rises, so the bias is judged
+# against the operating point that the deck solved at that supply, and must
+# be live there, not only near the final supply's state.
+if {[catch {
+    set por_live [measure::read_printed [file join $env(SIGNOFF_DIR) startup_por_live.txt]]
+    set currents [lrange $names 1 end]
+    foreach name [concat $currents v(vdd)] {
+        if {![dict exists $por_live $name]} {
+            error "startup_por_live.txt holds no $name"
+        }
+    }
+    set por_supply [measure::value_at [dict get $por_table time] [dict get $por_table v(vdd)] $released]
+    set op_supply [dict get $por_live v(vdd)]
+    if {abs($op_supply - $por_supply) > 5e-3} {
+        error [format "the operating point ran at %.4g V, not at the %.4g V where por falls" $op_supply $por_supply]
+    }
+    set live_table [dict create]
+    foreach name $currents {
+        dict set live_table $name [list [dict get $por_live $name]]
+    }
+    set problems [measure::off_nominal $names $live_table $nominal 2.0]
+    if {[llength $problems] > 0} {
+        error [format "the operating point at %.4g V missed the live state: %s" $op_supply [join $problems {, }]]
+    }
+    set live_error [measure::deviation_pct_at $times [lmap name $currents {dict get $table $name}] \
+        [lmap name $currents {dict get $por_live $name}] $released]
+} message]} {
+    puts stderr "settle: $message"
+    exit 1
+}
+puts [format "bias_live_error_pct = %.4g" $live_error]

@@ -40,6 +40,21 @@ let ibias_dac_na = i(vdac)[last] * 1e9
 let i_supply_ua = -i(vsupply)[last] * 1e6
 let i_bias_ua = i(vbias)[last] * 1e6
 print ibias_dac_na i_supply_ua i_bias_ua
+
+* Solve the live state at the supply where por last falls
+* On a slow ramp por falls while the supply still rises, so the settling
+* script compares the bias there with this operating point. A por that never
+* falls leaves por_supply_v unmeasured and the operating point unsolved, so
+* the figures that need them are not printed.
+let por_half = v(vdd)[last] / 2
+let por_supply_v = -1
+meas tran por_supply_v find v(vdd) when v(por)=$&por_half fall=last
+if por_supply_v gt 0
+  alter vsupply dc = $&por_supply_v
+  destroy all
+  op
+  print i(vpixel) i(vpullup) i(vbuf) i(vdac) v(vdd) > startup_por_live.txt
+end
 .endc
 
 .end

@@ -142,3 +142,43 @@ A second reading of the plan and the specification, with no simulation, found on
      - Major
      - Already caught by the check against the design currents, which counts a current more than a factor of 2 away as never settled. A coupling-cap start-up planted in a copy read 120 us at tt and ss_cold, so ``startup_slow`` failed. The settle measure now also works against the live-state currents from an operating point at the same corner and supply, and powerup runs both ramps at every corner and ends with the lit spot read.
      - ``startup`` bench, rows ``startup`` and ``startup_slow``. ``powerup`` bench on 10 us and 1 ms ramps at every corner, rows ``powerup`` and ``powerup_read``.
+
+Review of the landed macro
+--------------------------
+
+The macro with the drawn array was read again (netlists, layout script, model bench and RTL), with short runs on transistors with the array extracted, and the plan for its repairs was then worked through by cases. The cases below are those that the release and power-up work covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Continuous mode after a 10 us ramp, a 3 by 3 spot at 10 nA with one edge column at 2 nA. pd_ref relaxes from the boost with C n VT / I_ref after ``por`` falls, and the logic is already live, so at tt the first 5 captures report ``no_sun`` and the next 2 ``valid`` one half pixel short. The same follows ``trim_test``, which did not hold the logic clear at all.
+     - Major
+     - A release timer in the bias generator drives ``ready``, low while ``por`` or ``trim_test`` is high and for 17 to 25 us after both fall, and the logic's clear is ``rst_n`` and ``ready``. The datasheet gives the wait.
+     - ``release`` bench at tt, ss_cold and ff_hot with a graded spot, captures every 0.5 us through both releases. Rows ``release_wrong_valid``, ``release_no_sun`` and ``release_held_flags`` at each corner, all 0. The logic bench checks the wait after ``por`` and after ``trim_test`` on the model.
+   * - W2
+     - On 5 and 10 ms ramps ``por`` falls at 1.17 to 1.42 V while the supply and the bias still rise, against a datasheet that promised ``por`` until the bias settles on any ramp. No bench showed it, because powerup held ``rst_n`` low until the ramp's end.
+     - Minor, no false capture
+     - None in the circuit (see Q1). The datasheet states the supply at which ``por`` falls at each corner and that the threshold then follows the supply.
+     - ``startup`` at ``ramp_us`` = 5000 and 10000 at every corner, rows ``por_supply_slow`` (1.1 to 1.5 V) and ``por_bias_live_slow`` (bias within 2% of its live state at that supply). ``powerup`` on a 5 ms ramp with ``rst_n`` tied to the supply, row ``powerup_slow`` at tt, and ``make powerup-slow`` at every corner (``doc/powerup_slow.rst``).
+   * - W4
+     - The flow bounded ``por`` at 66 ns into the logic, and its max-slew report flagged the input buffer (1.5 ns limit) by 64.5 ns.
+     - Minor
+     - The logic's clear takes ``ready`` from its own minimum-length driver, and the constraints bound it at 0.6 ns above the measured 0.19 to 0.40 ns.
+     - ``ready_edge`` bench at every corner on 10 us and 1 ms ramps, rows ``ready_edge_transitions``, ``ready_edge_output`` and ``ready_edge_reset``, and the flow's report.
+   * - Q1
+     - A ``por`` hold stretched to cover a 10 ms ramp keeps ``por`` high about 200 us after a fast ramp and runs past the fixed windows of the startup, edge, upset, dac, powerup and frame benches.
+     - Critical
+     - No stretched hold. Slow ramps are judged by the supply and the bias at the fall of ``por``. The benches that release the logic measure ``por`` and ``ready`` from their records, and the edge bench runs 150 us past the ramp, because ``ready`` comes after ``por``.
+     - ``startup`` at 10 us, 1 ms, 5 ms and 10 ms ramps at every corner. ``upset``, ``dac`` and ``powerup`` still met at ss_cold. The frame's 100 us fallback operating point, forced at ss_cold, leaves ``ready`` high and reads the frame as Newton's operating point does.
+   * - Q4
+     - The whole-macro benches use code 14 everywhere, which gives 1.25 nA at ff_hot, so an edge fixed at 1.2 nA never trips there whatever the release does.
+     - Major
+     - The release bench runs each corner at its own production code and grades its edges against that corner's trip current (1.25 and 1.9 times).
+     - ``release`` rows at each corner, with ``trim_code`` and ``trip_na`` set from the trip bench.

@@ -20,9 +20,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {capture rst
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $hit_lines
 set_load 0.02 [all_outputs]
 
-# Keep a 66 ns edge on por, a bound above the 6 to 12 ns release that the por_edge bench measures at this
-# port. The max-slew report on the input buffer stays, and that bench shows the buffer takes the edge cleanly.
-set_input_transition 66.0 [get_ports por]
+# Bound the edge on ready, which the bias generator drives through two minimum-length inverters with the routed tree's
+# loads. The ready_edge bench measures its 10-90% rise at the release at 0.19 to 0.40 ns (ff_hot to ss_cold, 10 us and
+# 1 ms ramps), and ready is held low from the moment the supply reaches 0.5 V, so it has no fall at power-up. The bound
+# is 1.5 times the slowest edge, for the wiring of the drawn block, and below the input buffer's 1.5 ns Liberty limit,
+# which is a 20-80% figure.
+set_input_transition 0.6 [get_ports ready]
 
 # Derate every cell and net delay by 5%
 set_timing_derate -early -cell_delay 0.95
@@ -33,7 +36,7 @@ set_timing_derate -late -net_delay 1.05
 # Nominal input clock
 # Every input other than capture is asynchronous to it. Each gets capture as a nominal clock, so that its paths are
 # checked at all, and the bounds below replace the cycle that this would imply.
-set async_inputs [get_ports {row_hit[*] col_hit[*] rst_n por}]
+set async_inputs [get_ports {row_hit[*] col_hit[*] rst_n ready}]
 set_input_delay 0.0 -clock capture $async_inputs
 
 # Asynchronous hit lines
@@ -43,10 +46,10 @@ set_max_delay 2.0 -ignore_clock_latency -from $hit_lines
 set_false_path -hold -from $hit_lines
 
 # Asynchronous clears
-# rst_n and por clear both ranks at any time, and a release while capture is high reloads nothing because the
+# rst_n and ready clear both ranks at any time, and a release while capture is high reloads nothing because the
 # captured flag holds the second rank. The bound keeps the clear paths short, and removal has no meaning for them.
-set_max_delay 20.0 -ignore_clock_latency -from [get_ports {rst_n por}]
-set_false_path -hold -from [get_ports {rst_n por}]
+set_max_delay 20.0 -ignore_clock_latency -from [get_ports {rst_n ready}]
+set_false_path -hold -from [get_ports {rst_n ready}]
 
 # Outputs
 # The reader takes the codes and flags from 20 ns after capture falls until its next fall, so they must settle

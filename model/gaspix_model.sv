@@ -22,6 +22,10 @@ module gaspix_model #(
   // line and Schmitt receiver, comparator switching to hit, both edges
   parameter real LINE_ASSERT = 2.594e-9,
   parameter real LINE_RELEASE = 183.2e-9,
+  // release: ready rises this long after por and trim_test are both low, the
+  // bias generator's settling wait in its startup fixture after a 10 us ramp
+  // (21.2 us at tt, 16.9 us at ff_hot, 25.1 us at ss_cold)
+  parameter real RELEASE_WAIT = 21.2e-6,
   parameter real STEP = 10e-9
 ) (
   input  real        photocurrent [0:63],
@@ -38,6 +42,7 @@ module gaspix_model #(
   output logic [3:0] col_code,
   output logic       valid,
   output logic       no_sun,
+  output logic       ready,
   output real        vth,
   output real        anode [0:63]
 );
@@ -60,6 +65,10 @@ module gaspix_model #(
   logic [63:0] fired;
   logic [7:0] row_pulled, col_pulled;
   logic started;
+  // settled from the start, as a part powered long ago; set before any
+  // process runs, so a change of por at time 0 still restarts the wait
+  logic settled = 1'b1;
+  int unsigned releases = 0;
 
   // Open-circuit voltage for a photocurrent
   function automatic real open_circuit(input real current);
@@ -156,10 +165,29 @@ module gaspix_model #(
     end
   end
 
+  // Release the logic RELEASE_WAIT after por and trim_test are both low
+  // ready falls at once when either rises. Each change of either restarts
+  // the wait, and a wait that a later change has overtaken sets nothing.
+  task automatic release_after(input int unsigned release_index);
+    #(RELEASE_WAIT * 1e9);
+    if (release_index == releases && !por && !trim_test) settled = 1'b1;
+  endtask
+
+  always @(por or trim_test) begin
+    releases++;
+    settled = 1'b0;
+    if (!por && !trim_test)
+      fork
+        release_after(releases);
+      join_none
+  end
+
+  assign ready = settled && !por && !trim_test;
+
   centroid logic_core (
     .capture (capture),
     .rst_n   (rst_n),
-    .por     (por),
+    .ready   (ready),
     .row_hit (row_hit),
     .col_hit (col_hit),
     .row_code(row_code),

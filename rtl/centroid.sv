@@ -4,7 +4,7 @@
 module centroid (
   input  logic       capture,
   input  logic       rst_n,
-  input  logic       por,
+  input  logic       ready,
   input  logic [7:0] row_hit,
   input  logic [7:0] col_hit,
   output logic [3:0] row_code,
@@ -17,9 +17,9 @@ module centroid (
   logic       captured;
   logic       clear_n;
 
-  // Hold the logic clear while the bias powers up, because pd_ref is not
-  // valid yet and every comparator may fire
-  assign clear_n = rst_n && !por;
+  // Hold the logic clear until the macro reports a settled threshold, because
+  // until then a lit pixel may stay dark or every comparator may fire
+  assign clear_n = rst_n && ready;
 
   // Return first plus last set index, in half lines
   function automatic logic [3:0] span_code(input logic [7:0] lines);

@@ -10,7 +10,7 @@ module centroid_cosim (
   centroid core (
     .capture (in[18]),
     .rst_n   (in[17]),
-    .por     (in[16]),
+    .ready   (in[16]),
     .row_hit (in[15:8]),
     .col_hit (in[7:0]),
     .row_code(out[9:6]),

@@ -5,7 +5,7 @@ module centroid_tb;
 
   logic       capture = 1'b0;
   logic       rst_n = 1'b1;
-  logic       por = 1'b0;
+  logic       ready = 1'b1;
   logic [7:0] row_hit = '0, col_hit = '0;
   logic [3:0] row_code, col_code;
   logic       valid, no_sun;
@@ -89,15 +89,15 @@ module centroid_tb;
     #300;
     check("hold between captures", 4, 2, 1, 0);
 
-    // Ignore a capture while por is high, then capture once it falls
-    por = 1'b1;
+    // Ignore a capture while ready is low, then capture once it rises
+    ready = 1'b0;
     #100;
-    check("por clears the codes", 0, 0, 0, 0);
+    check("ready low clears the codes", 0, 0, 0, 0);
     frame(8'b0001_1100, 8'b0011_1000);
-    check("capture during por", 0, 0, 0, 0);
-    por = 1'b0;
+    check("capture while not ready", 0, 0, 0, 0);
+    ready = 1'b1;
     frame(8'b0001_1100, 8'b0011_1000);
-    check("capture after por", 6, 8, 1, 0);
+    check("capture after ready", 6, 8, 1, 0);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);

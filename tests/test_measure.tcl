@@ -111,6 +111,11 @@ proc run_settle {name rows ramp_us {release 60e-6} {final 20e-9} {live 20e-9}} {
         set handle [open [file join $folder startup_live.txt] w]
         puts $handle "i(vpixel) = -1.28e-06\ni(vpullup) = 4.8e-06\ni(vbuf) = 1e-07\ni(vdac) = $live"
         close $handle
+        # The supply has reached its final value when por falls, so the deck's
+        # second operating point finds the same live state
+        set handle [open [file join $folder startup_por_live.txt] w]
+        puts $handle "i(vpixel) = -1.28e-06\ni(vpullup) = 4.8e-06\ni(vbuf) = 1e-07\ni(vdac) = $live\nv(vdd) = 1.8"
+        close $handle
     }
     set env(SIGNOFF_DIR) $folder
     set env(SIGNOFF_RAMP_US) $ramp_us
@@ -161,6 +166,63 @@ lassign [run_settle missing "" 10] code output
 report "missing record fails" [expr {$code != 0 && [string match "*no data file*" $output]}] $output
 lassign [run_settle badramp $early abc] code output
 report "garbled ramp fails" [expr {$code != 0}] $output
+lassign [run_settle fast_live $fast 10 60e-6] code output
+near "fast ramp: bias at por's fall against the live state at the final supply" \
+    [figure $output bias_live_error_pct] [expr {100 * exp(-60.25 / 4)}] 0.01
+lassign [run_settle high_por $fast 10 200e-6] code output
+report "por that never falls prints no live error" [expr {$code == 0 && [figure $output bias_live_error_pct] eq "nan"}] $output
+
+# A slow ramp: the supply rises to 1.8 V over 5 ms, the DAC current follows it
+# by 20% a volt and por falls at 3.65 ms, at 1.314 V
+proc slow_dac {supply} {
+    expr {20e-9 * (1 + 0.2 * ($supply - 1.8))}
+}
+proc run_slow {name release por_live} {
+    global root scratch env
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set currents {}
+    set por_rows {}
+    for {set t 0.0} {$t <= 5120e-6 + 1e-15} {set t [expr {$t + 2e-6}]} {
+        set supply [expr {$t < 5e-3 ? 1.8 * $t / 5e-3 : 1.8}]
+        set dac [expr {$supply < 0.8 ? 0.0 : [slow_dac $supply]}]
+        lappend currents [list $t $dac -1.28e-6 4.8e-6 100e-9]
+        lappend por_rows [list $t [expr {$t < $release ? $supply : 0.0}] $supply]
+    }
+    write_table [file join $folder startup_currents.txt] {time i(vdac) i(vpixel) i(vpullup) i(vbuf)} $currents
+    write_table [file join $folder startup_por.txt] {time v(por) v(vdd)} $por_rows
+    set handle [open [file join $folder startup_live.txt] w]
+    puts $handle "i(vpixel) = -1.28e-06\ni(vpullup) = 4.8e-06\ni(vbuf) = 1e-07\ni(vdac) = 2e-08"
+    close $handle
+    if {$por_live ne ""} {
+        set handle [open [file join $folder startup_por_live.txt] w]
+        puts $handle $por_live
+        close $handle
+    }
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_RAMP_US) 5000
+    set code [catch {exec tclsh [file join $root benches settle.tcl] 2>@1} output]
+    return [list $code $output]
+}
+proc por_live {supply dac} {
+    return "i(vpixel) = -1.28e-06\ni(vpullup) = 4.8e-06\ni(vbuf) = 1e-07\ni(vdac) = $dac\nv(vdd) = $supply"
+}
+set slow_supply [expr {1.8 * 3650e-6 / 5e-3}]
+lassign [run_slow slow_live 3650e-6 [por_live $slow_supply [expr {[slow_dac $slow_supply] * 1.01}]]] code output
+near "slow ramp: bias 1% under its live state at por's supply" [figure $output bias_live_error_pct] [expr {100 * 0.01 / 1.01}] 0.01
+near "slow ramp: por falls before the bias settles on its final state" [figure $output por_margin_us] [expr {3650 - 5000 * 1.7 / 1.8}] 0.01
+report "slow ramp: existing figures still printed" [expr {$code == 0 && [figure $output settle_us] < 5000 && [figure $output por_fall_us] > 3649}] $output
+lassign [run_slow slow_final 3650e-6 [por_live $slow_supply 2e-8]] code output
+near "slow ramp: the final supply's state is 9.7% off at por's supply" [figure $output bias_live_error_pct] \
+    [expr {100 * (2e-8 - [slow_dac $slow_supply]) / 2e-8}] 0.01
+lassign [run_slow slow_wrong_supply 3650e-6 [por_live 1.8 [slow_dac $slow_supply]]] code output
+report "operating point away from por's supply fails" [expr {$code != 0 && [string match "*not at the 1.314 V*" $output]}] $output
+lassign [run_slow slow_dead 3650e-6 [por_live $slow_supply 1e-12]] code output
+report "operating point at a dead bias fails" [expr {$code != 0 && [string match "*missed the live state*" $output]}] $output
+lassign [run_slow slow_no_op 3650e-6 ""] code output
+report "missing operating point at por's supply fails" [expr {$code != 0 && [string match "*no file*startup_por_live*" $output]}] $output
+lassign [run_slow slow_short_op 3650e-6 "i(vdac) = [slow_dac $slow_supply]\nv(vdd) = $slow_supply"] code output
+report "operating point without every current fails" [expr {$code != 0 && [string match "*holds no i(v*" $output]}] $output
 
 puts "dac_settle.tcl"
 # Run the DAC post script on a record with a known answer
@@ -211,6 +273,15 @@ puts "last_fall"
 near "last of two falls" [measure::last_fall {0 1 2 3 4 5} {0 1 0 1 1 0} 0.5] 4.5 0.001
 fails "signal high at the end" {measure::last_fall {0 1 2} {0 1 1} 0.5} "*never falls*"
 fails "signal never high" {measure::last_fall {0 1 2} {0 0.1 0} 0.5} "*never rises*"
+
+puts "deviation_pct_at"
+near "largest deviation of two waveforms at a time between points" \
+    [measure::deviation_pct_at {0 1 2} [list {1 1 1} {0 2 4}] {1.0 2.5} 1.5] 20.0 1e-6
+near "negative currents against their references" \
+    [measure::deviation_pct_at {0 1} [list {-1 -1.1}] {-1.0} 1.0] 10.0 1e-6
+fails "reference of zero" {measure::deviation_pct_at {0 1} [list {1 1}] {0.0} 0.5} "*reference of*"
+fails "one reference short" {measure::deviation_pct_at {0 1} [list {1 1} {1 1}] {1.0} 0.5} "*one reference a waveform*"
+fails "time outside the record" {measure::deviation_pct_at {0 1} [list {1 1}] {1.0} 2.0} "*outside the record*"
 
 puts "read_pairs"
 set path [file join $scratch pairs.txt]

@@ -19,9 +19,9 @@ set blocks {
         order {line_n hit vbp_pullup vdd vss}
     }
     bias_generator {
-        left {}
-        right {vbp_pixel vbp_pullup ibias_buf ibias_dac por}
-        order {vbp_pixel vbp_pullup ibias_buf ibias_dac por vdd vss}
+        left {trim_test}
+        right {vbp_pixel vbp_pullup ibias_buf ibias_dac por ready}
+        order {vbp_pixel vbp_pullup ibias_buf ibias_dac por ready trim_test vdd vss}
     }
     trim_dac {
         left {trim0 trim1 trim2 trim3 trim4 trim_test por ibias_dac}
@@ -156,7 +156,8 @@ foreach net {pd_ref iref_test} { port iopin -1400 $y $net; incr y 20 }
 foreach net {pix_rst trim0 trim1 trim2 trim3 trim4 trim_test} { port ipin -1400 $y $net; incr y 20 }
 for {set i 0} {$i < 8} {incr i} { port opin -1300 $y row_hit$i; incr y 20 }
 for {set i 0} {$i < 8} {incr i} { port opin -1300 $y col_hit$i; incr y 20 }
-port opin -1300 $y por
+port opin -1300 $y por; incr y 20
+port opin -1300 $y ready
 
 # Blocks
 place bias_generator xbias -800 -1200 {}
@@ -184,6 +185,7 @@ for {set i 0} {$i < 8} {incr i} {
 wire_load 1600 -1300 vth 20f "vth: about 150 um from the buffer to the array's edge"
 wire_load 1600 -1200 vbp_pixel 20f "vbp_pixel: about 150 um from the bias to the array's edge"
 wire_load 1600 -1100 pix_rst 20f "pix_rst: about 150 um from its pin to the array's edge"
+wire_load 1600 -1000 ready 20f "ready: about 150 um from the bias to the logic"
 
 emit "T {GASPIX analog top ($generated)} -1400 -1500 0 0 0.4 0.4 {}"
 

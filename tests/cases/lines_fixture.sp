@@ -17,7 +17,7 @@
 
 vreset pix_rst 0 pwl(0 1.8 0.995u 1.8 1u 0)
 vrst_n rst_n 0 pwl(0 0 0.2u 0 0.202u 1.8)
-vpor por 0 0
+vready ready 0 1.8
 vcapture capture 0 pwl(0 0 {t_capture} 0 {t_capture + 2n} 1.8 {t_capture + 0.5u} 1.8 {t_capture + 0.5u + 2n} 0)
 vrow0 row_hit0 0 pwl(0 0 {row_at0 > 0 ? row_at0 : 1} 0 {row_at0 > 0 ? row_at0 + 10n : 1.1} {row_at0 > 0 ? 1.8 : 0})
 vrow1 row_hit1 0 pwl(0 0 {row_at1 > 0 ? row_at1 : 1} 0 {row_at1 > 0 ? row_at1 + 10n : 1.1} {row_at1 > 0 ? 1.8 : 0})
