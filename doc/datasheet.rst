@@ -15,12 +15,13 @@ Block diagram
                  row and column pull-downs                                              |
                         ^ vth                                                           v
    pd_ref --> threshold_buffer (unity-gain Miller OTA)        capture, rst_n --> centroid --> row_code, col_code,
-      ^                                                                  por -->    logic      valid, no_sun
+      ^                                                                ready -->    logic      valid, no_sun
       +-- trim_dac <-- trim0..4, trim_test --> iref_test
              ^ ibias_dac, por
-   bias_generator (beta multiplier, start-up, por) --> vbp_pixel, vbp_pullup, ibias_buf
+   bias_generator (beta multiplier, start-up, por, release timer) --> vbp_pixel, vbp_pullup, ibias_buf, por, ready
+             ^ trim_test
 
-The bias generator also drives ``por``, which boosts pd_ref and holds the centroid logic clear until the bias has settled. The photodiodes are not part of the macro. Every anode, the replica's included, is a pin.
+The bias generator also drives ``por``, which boosts pd_ref while the bias starts, and ``ready``, which holds the centroid logic clear until pd_ref has settled after ``por`` or ``trim_test``. The photodiodes are not part of the macro. Every anode, the replica's included, is a pin.
 
 Ports
 -----
@@ -69,7 +70,10 @@ Ports
      - no line was active at the last capture
    * - por
      - output
-     - power-on reset, high until the bias has settled. It also holds the centroid logic clear.
+     - power-on reset, high until the bias has settled after a fast supply ramp, and on a slow ramp until the supply reaches 1.17 to 1.42 V
+   * - ready
+     - output
+     - low while ``por`` or ``trim_test`` is high and for 17 to 25 us after both are low. It holds the centroid logic clear.
 
 Inside the macro the analog top (``xschem/gaspix.sch``) drives row_hit0 to row_hit7 and col_hit0 to col_hit7 into the centroid logic (``rtl/centroid.sv``). Those lines are not pins.
 
@@ -124,9 +128,11 @@ In continuous mode you keep ``pix_rst`` low. Every anode then sits at its own op
 Power-up
 --------
 
-``por`` is high from the supply's rise until the bias has settled, and for at least 2 us after that. While it is high the DAC boosts pd_ref above vth, so no pixel fires, and the centroid logic is held clear, so a capture reports neither ``valid`` nor ``no_sun``. A supply slew detector holds ``por`` for as long as vdd is still rising.
+``por`` rises with the supply and stays high until the bias has started. While it is high the DAC boosts pd_ref above vth, so no pixel fires. ``ready`` is low while ``por`` is high and for a fixed wait after ``por`` falls, in which pd_ref relaxes from the boost level to its final voltage. While ``ready`` is low the centroid logic is held clear, so a capture reports neither ``valid`` nor ``no_sun``. The first capture after ``ready`` rises reports the spot.
 
-.. list-table:: Supply ramps
+How ``por`` is released depends on how fast the supply rises. On a ramp faster than about 1 V/ms a slew detector holds ``por`` while vdd still rises, and a delay releases it after the bias has settled at the final supply.
+
+.. list-table:: Fast supply ramps
    :header-rows: 1
 
    * - Quantity
@@ -135,12 +141,15 @@ Power-up
    * - Bias settled, after the ramp starts
      - 15.76 to 18.29 us
      - 923.6 to 928.3 us
-   * - por falls, after the ramp starts
-     - 81.4 to 107.2 us
-     - 1043 to 1069 us
-   * - por falls, after the bias has settled
-     - 65.64 to 88.92 us
-     - 119.2 to 141.2 us
+   * - ``por`` falls, after the ramp starts
+     - 81.4 to 107.5 us
+     - 1043 to 1070 us
+   * - ``por`` falls, after the bias has settled
+     - 65.6 to 89.1 us
+     - 119.2 to 141.4 us
+   * - ``ready`` rises, after ``por`` falls
+     - 17.05 to 24.9 us
+     - 17.05 to 24.9 us
    * - False captures (valid with wrong codes)
      - 0
      - 0
@@ -148,14 +157,77 @@ Power-up
      - valid, exact codes
      - valid, exact codes
 
-The first three rows come from ``signoff sim signoff/gaspix.toml startup --corner tt,ss_cold,ff_hot --at ramp_us=10,1000`` at commit 2326dbb with local changes that leave the analog blocks as they are (schematic). The ranges run over tt, ss_cold and ff_hot, and the shortest ``por`` is at ff_hot and the longest at ss_cold. The same run repeats the CI figures of the startup and por_margin rows. The last two rows are the powerup rows of the CI run. After a slow ramp ``por`` therefore falls at most 69 us after the supply has reached its final value, and after a fast ramp at most 107.2 us after it started.
+The ranges run over tt, ss_cold and ff_hot. The shortest times are at ff_hot and the longest at ss_cold. They come from the startup, ready_edge and powerup rows of @CIRUN@ (schematic blocks with the extracted array in powerup). After a fast ramp ``ready`` therefore rises at most about 133 us after the ramp starts, and after a 1 ms ramp at most about 95 us after the supply has reached its final value.
 
-At the release, ``por`` falls in 6 to 12 ns with its real loads, and the input buffer that the logic flow places on it gives one clean transition for each edge, with the flip-flops' reset pins rising in at most 0.87 ns (``signoff sim signoff/gaspix.toml por_edge`` at each corner, schematic blocks with the kit cells extracted from the kit's layout and the routed wire loads). At power-up ``por`` rises with the supply and asserts the clear once the supply reaches 0.6 to 1.0 V.
+On a slower ramp the slew detector lets go, and a level detector releases ``por`` while the supply is still rising. At that supply the bias is live, within 0.2% of its operating point there, but its currents are still 2 to 7% (DAC reference), 4 to 13% (buffer bias and line pull-ups) and 5 to 27% (pixel tails) below their final values. The pixel tails are furthest below at ff_hot, where they lack headroom under about 1.23 V. The bias and the threshold then follow the supply up to its final value, and the trip current rises by the same 2 to 7% as the DAC reference.
+
+.. list-table:: Slow supply ramps, supply when ``por`` falls
+   :header-rows: 1
+
+   * - Corner
+     - 5 ms ramp
+     - 10 ms ramp
+   * - tt
+     - 1.315 V
+     - 1.310 V
+   * - ss_cold
+     - 1.419 V
+     - 1.411 V
+   * - ff_hot
+     - 1.171 V
+     - 1.168 V
+
+The figures come from the startup bench at ``ramp_us`` = 5000 and 10000 in @CIRUN@. On a slow ramp ``por`` therefore marks neither the end of the ramp nor a settled threshold, and the logic runs below the 1.62 V that its Liberty corners cover. If you need the trimmed threshold from the first capture, hold ``rst_n`` low from a supply supervisor until vdd is within 1.62 to 1.98 V. With ``rst_n`` tied to the supply and a capture every 50 us through a 5 ms ramp, no capture reports ``valid`` with wrong codes at tt, ss_cold or ff_hot, and the first exact capture comes 40 to 72 us after ``por`` falls (page "Power-up on a slow supply ramp", from ``make powerup-slow``).
+
+At the release ``ready`` rises in 0.19 ns (ff_hot) to 0.40 ns (ss_cold), 10 to 90%, at the logic's input with its real loads. The input cell passes one clean transition for each edge, and the flip-flops' reset pins rise in at most 0.90 ns (ready_edge rows of @CIRUN@, schematic blocks with the kit cells extracted from the kit's layout and the routed wire loads). The flow's constraints bound the edge at 0.6 ns, inside the cells' 1.5 ns limit. At power-up ``ready`` stays below 10% of the supply from the moment the supply reaches 0.5 V, so the logic is held clear from the start, and the whole clear path is low once the supply reaches 0.50 to 0.79 V. ``por`` itself falls in 6 to 12 ns, because long output devices keep its edge from kicking the DAC, and it drives no logic.
+
+Release of the logic
+--------------------
+
+After ``por`` or ``trim_test`` falls, pd_ref drops from the boost level, dips 12 to 21 mV below its final voltage 4 to 6 us later and returns to within 1 mV of it after 12 to 14 us. In that time a pixel just above the trip current can stay dark, and one at about half the trip current can read lit. ``ready`` waits out the whole of it. The wait comes from a 145 fF timer drained by the bias generator's 10 nA unit, which also sets the reference current through the DAC, so the wait follows the threshold's time constant across corners.
+
+.. list-table:: Release with a graded spot, a capture every 0.5 us
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trim code, trip current
+     - 14, 1.059 nA
+     - 16, 0.951 nA
+     - 10, 1.189 nA
+   * - ``ready`` rises, after ``por`` falls
+     - 21.2 us
+     - 24.9 us
+     - 17.1 us
+   * - ``ready`` rises, after ``trim_test`` falls
+     - 21.2 us
+     - 25.0 us
+     - 17.1 us
+   * - First exact capture, after ``por`` falls
+     - 21.3 us
+     - 25.1 us
+     - 17.2 us
+   * - First exact capture, after ``trim_test`` falls
+     - 21.6 us
+     - 25.1 us
+     - 17.6 us
+   * - Captures from each release that are not exact
+     - 0
+     - 0
+     - 0
+   * - Captures with a flag while ``ready`` is low
+     - 0
+     - 0
+     - 0
+
+The spot is 3 by 3 with a 10 nA centre. Each code has one edge of pixels at 1.25 times the corner's trip current and one with a pixel at 1.9 times, and a ring of pixels at 0.7 times surrounds it, which must read dark. The macro runs in continuous mode at the corner's own production code from a 10 us supply ramp, with ``rst_n`` tied to the supply, and ``trim_test`` is high for 10 us from 150 us. The figures are the release rows of @CIRUN@ (schematic blocks with the extracted array). Allow 26 us from the fall of ``por`` or ``trim_test`` to the first capture.
 
 Trim
 ----
 
-The trip current is I = I_unit x (32 + code), with I_unit about 21.8 pA at tt (18.6 pA at ss_cold, 27.1 pA at ff_hot, model bench), so one step is 2.2% of the current at code 14 and 3.1% at code 0. To trim a part, hold it at 27 C and 1.8 V, set ``trim_test`` high, hold ``iref_test`` near 0.36 V and step trim4 to trim0 through codes 0 to 31. Keep the code whose ``iref_test`` current is nearest 1 nA and drive it on trim4 to trim0 from then on. While ``trim_test`` is high the DAC boosts pd_ref, so no pixel fires. When ``trim_test`` falls, pd_ref relaxes from the boost level down to vth as it does after ``por``. That case has not been simulated on its own.
+The trip current is I = I_unit x (32 + code), with I_unit about 21.8 pA at tt (18.6 pA at ss_cold, 27.1 pA at ff_hot, model bench), so one step is 2.2% of the current at code 14 and 3.1% at code 0. To trim a part, hold it at 27 C and 1.8 V, set ``trim_test`` high, hold ``iref_test`` near 0.36 V and step trim4 to trim0 through codes 0 to 31. Keep the code whose ``iref_test`` current is nearest 1 nA and drive it on trim4 to trim0 from then on. While ``trim_test`` is high the DAC boosts pd_ref, so no pixel fires, and ``ready`` is low, so the logic is held clear. When ``trim_test`` falls, pd_ref relaxes from the boost level as it does after ``por``, and ``ready`` rises 17.1 us (ff_hot), 21.2 us (tt) and 25.0 us (ss_cold) later. The first capture after that reads the spot exactly (section "Release of the logic").
 
 The trim search of the trip bench finds code 14 at tt, 16 at ss_cold and 10 at ff_hot (design notes). The CI run of 5119102 gives the same range, 10 to 16, against the project's limit of 2 to 29. Over 30 mismatch seeds the search finds codes 14 to 20 at ss_cold and 8 to 13 at ff_hot, and 2 to 6 and 22 to 29 at the two crossings of the passives against the transistors (page "Trip photocurrent over mismatch seeds", commit a1b81cf, extracted array).
 
