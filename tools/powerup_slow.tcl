@@ -79,7 +79,7 @@ proc powerup_slow::run_all {root work} {
         close $handle
         lappend jobs [open "|sh [list $script] 2>@1" r]
     }
-    puts "powerup_slow: running $corners at once, about 6 minutes"
+    puts "powerup_slow: running $corners at once, about 2 minutes"
     foreach job $jobs {
         read $job
         catch {close $job}
