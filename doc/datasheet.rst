@@ -139,10 +139,10 @@ How ``por`` is released depends on how fast the supply rises. On a ramp faster t
      - 10 us ramp
      - 1 ms ramp
    * - Bias settled, after the ramp starts
-     - 15.76 to 18.29 us
+     - 15.79 to 18.30 us
      - 923.6 to 928.3 us
    * - ``por`` falls, after the ramp starts
-     - 81.4 to 107.5 us
+     - 81.4 to 107.4 us
      - 1043 to 1070 us
    * - ``por`` falls, after the bias has settled
      - 65.6 to 89.1 us
@@ -157,9 +157,9 @@ How ``por`` is released depends on how fast the supply rises. On a ramp faster t
      - valid, exact codes
      - valid, exact codes
 
-The ranges run over tt, ss_cold and ff_hot. The shortest times are at ff_hot and the longest at ss_cold. They come from the startup, ready_edge and powerup rows of @CIRUN@ (schematic blocks with the extracted array in powerup). After a fast ramp ``ready`` therefore rises at most about 133 us after the ramp starts, and after a 1 ms ramp at most about 95 us after the supply has reached its final value.
+The ranges run over tt, ss_cold and ff_hot. The shortest times are at ff_hot and the longest at ss_cold. They come from the startup, ready_edge and powerup rows of the CI run of commit 174de44 (schematic blocks with the extracted array in powerup). After a fast ramp ``ready`` therefore rises at most about 133 us after the ramp starts, and after a 1 ms ramp at most about 95 us after the supply has reached its final value.
 
-On a slower ramp the slew detector lets go, and a level detector releases ``por`` while the supply is still rising. At that supply the bias is live, within 0.2% of its operating point there, but its currents are still 2 to 7% (DAC reference), 4 to 13% (buffer bias and line pull-ups) and 5 to 27% (pixel tails) below their final values. The pixel tails are furthest below at ff_hot, where they lack headroom under about 1.23 V. The bias and the threshold then follow the supply up to its final value, and the trip current rises by the same 2 to 7% as the DAC reference.
+On a slower ramp the slew detector lets go, and a level detector releases ``por`` while the supply is still rising. At that supply the bias is live, within 0.2% of its operating point there, but its currents are still 2 to 7% (DAC reference), 4 to 14% (buffer bias and line pull-ups) and 5 to 27% (pixel tails) below their final values (the startup bench's operating points at that supply and at the final supply). The pixel tails are furthest below at ff_hot, where they lack headroom under about 1.23 V. The bias and the threshold then follow the supply up to its final value, and the trip current rises by the same 2 to 7% as the DAC reference.
 
 .. list-table:: Slow supply ramps, supply when ``por`` falls
    :header-rows: 1
@@ -177,9 +177,9 @@ On a slower ramp the slew detector lets go, and a level detector releases ``por`
      - 1.171 V
      - 1.168 V
 
-The figures come from the startup bench at ``ramp_us`` = 5000 and 10000 in @CIRUN@. On a slow ramp ``por`` therefore marks neither the end of the ramp nor a settled threshold, and the logic runs below the 1.62 V that its Liberty corners cover. If you need the trimmed threshold from the first capture, hold ``rst_n`` low from a supply supervisor until vdd is within 1.62 to 1.98 V. With ``rst_n`` tied to the supply and a capture every 50 us through a 5 ms ramp, no capture reports ``valid`` with wrong codes at tt, ss_cold or ff_hot, and the first exact capture comes 40 to 72 us after ``por`` falls (page "Power-up on a slow supply ramp", from ``make powerup-slow``).
+The figures come from the startup bench at ``ramp_us`` = 5000 and 10000 in the CI run of commit 174de44. On a slow ramp ``por`` therefore marks neither the end of the ramp nor a settled threshold, and the logic runs below the 1.62 V that its Liberty corners cover. If you need the trimmed threshold from the first capture, hold ``rst_n`` low from a supply supervisor until vdd is within 1.62 to 1.98 V. With ``rst_n`` tied to the supply and a capture every 50 us through a 5 ms ramp, no capture reports ``valid`` with wrong codes at tt, ss_cold or ff_hot, and the first exact capture comes 40 to 71 us after ``por`` falls (page "Power-up on a slow supply ramp", from ``make powerup-slow``).
 
-At the release ``ready`` rises in 0.19 ns (ff_hot) to 0.40 ns (ss_cold), 10 to 90%, at the logic's input with its real loads. The input cell passes one clean transition for each edge, and the flip-flops' reset pins rise in at most 0.90 ns (ready_edge rows of @CIRUN@, schematic blocks with the kit cells extracted from the kit's layout and the routed wire loads). The flow's constraints bound the edge at 0.6 ns, inside the cells' 1.5 ns limit. At power-up ``ready`` stays below 10% of the supply from the moment the supply reaches 0.5 V, so the logic is held clear from the start, and the whole clear path is low once the supply reaches 0.50 to 0.79 V. ``por`` itself falls in 6 to 12 ns, because long output devices keep its edge from kicking the DAC, and it drives no logic.
+At the release ``ready`` rises in 0.19 ns (ff_hot) to 0.40 ns (ss_cold), 10 to 90%, at the logic's input with its real loads. The input cell passes one clean transition for each edge, and the flip-flops' reset pins rise in at most 0.91 ns (ready_edge rows of the CI run of commit 174de44, schematic blocks with the kit cells extracted from the kit's layout and the routed wire loads). The flow's constraints bound the edge at 0.6 ns, inside the cells' 1.5 ns limit. At power-up ``ready`` stays below 10% of the supply from the moment the supply reaches 0.5 V, so the logic is held clear from the start, and the whole clear path is low once the supply reaches 0.50 to 0.79 V. ``por`` itself falls in 6 to 12 ns, because long output devices keep its edge from kicking the DAC, and it drives no logic.
 
 Release of the logic
 --------------------
@@ -202,9 +202,9 @@ After ``por`` or ``trim_test`` falls, pd_ref drops from the boost level, dips 12
      - 24.9 us
      - 17.1 us
    * - ``ready`` rises, after ``trim_test`` falls
-     - 21.2 us
+     - 21.3 us
      - 25.0 us
-     - 17.1 us
+     - 17.0 us
    * - First exact capture, after ``por`` falls
      - 21.3 us
      - 25.1 us
@@ -212,7 +212,7 @@ After ``por`` or ``trim_test`` falls, pd_ref drops from the boost level, dips 12
    * - First exact capture, after ``trim_test`` falls
      - 21.6 us
      - 25.1 us
-     - 17.6 us
+     - 17.1 us
    * - Captures from each release that are not exact
      - 0
      - 0
@@ -222,12 +222,12 @@ After ``por`` or ``trim_test`` falls, pd_ref drops from the boost level, dips 12
      - 0
      - 0
 
-The spot is 3 by 3 with a 10 nA centre. Each code has one edge of pixels at 1.25 times the corner's trip current and one with a pixel at 1.9 times, and a ring of pixels at 0.7 times surrounds it, which must read dark. The macro runs in continuous mode at the corner's own production code from a 10 us supply ramp, with ``rst_n`` tied to the supply, and ``trim_test`` is high for 10 us from 150 us. The figures are the release rows of @CIRUN@ (schematic blocks with the extracted array). Allow 26 us from the fall of ``por`` or ``trim_test`` to the first capture.
+The spot is 3 by 3 with a 10 nA centre. Each code has one edge of pixels at 1.25 times the corner's trip current and one with a pixel at 1.9 times, and a ring of pixels at 0.7 times surrounds it, which must read dark. The macro runs in continuous mode at the corner's own production code from a 10 us supply ramp, with ``rst_n`` tied to the supply, and ``trim_test`` is high for 10 us from 150 us. The figures are the release rows of the CI run of commit 174de44 (schematic blocks with the extracted array). Allow 26 us from the fall of ``por`` or ``trim_test`` to the first capture.
 
 Trim
 ----
 
-The trip current is I = I_unit x (32 + code), with I_unit about 21.8 pA at tt (18.6 pA at ss_cold, 27.1 pA at ff_hot, model bench), so one step is 2.2% of the current at code 14 and 3.1% at code 0. To trim a part, hold it at 27 C and 1.8 V, set ``trim_test`` high, hold ``iref_test`` near 0.36 V and step trim4 to trim0 through codes 0 to 31. Keep the code whose ``iref_test`` current is nearest 1 nA and drive it on trim4 to trim0 from then on. While ``trim_test`` is high the DAC boosts pd_ref, so no pixel fires, and ``ready`` is low, so the logic is held clear. When ``trim_test`` falls, pd_ref relaxes from the boost level as it does after ``por``, and ``ready`` rises 17.1 us (ff_hot), 21.2 us (tt) and 25.0 us (ss_cold) later. The first capture after that reads the spot exactly (section "Release of the logic").
+The trip current is I = I_unit x (32 + code), with I_unit about 21.8 pA at tt (18.6 pA at ss_cold, 27.1 pA at ff_hot, model bench), so one step is 2.2% of the current at code 14 and 3.1% at code 0. To trim a part, hold it at 27 C and 1.8 V, set ``trim_test`` high, hold ``iref_test`` near 0.36 V and step trim4 to trim0 through codes 0 to 31. Keep the code whose ``iref_test`` current is nearest 1 nA and drive it on trim4 to trim0 from then on. While ``trim_test`` is high the DAC boosts pd_ref, so no pixel fires, and ``ready`` is low, so the logic is held clear. When ``trim_test`` falls, pd_ref relaxes from the boost level as it does after ``por``, and ``ready`` rises 17.0 us (ff_hot), 21.3 us (tt) and 25.0 us (ss_cold) later. The first capture after that reads the spot exactly (section "Release of the logic").
 
 The trim search of the trip bench finds code 14 at tt, 16 at ss_cold and 10 at ff_hot (design notes). The CI run of 5119102 gives the same range, 10 to 16, against the project's limit of 2 to 29. Over 30 mismatch seeds the search finds codes 14 to 20 at ss_cold and 8 to 13 at ff_hot, and 2 to 6 and 22 to 29 at the two crossings of the passives against the transistors (page "Trip photocurrent over mismatch seeds", commit a1b81cf, extracted array).
 

@@ -227,7 +227,7 @@ Spread of the DAC current by device
    The PMOS pair carried 5.3% through the core current and the single-unit DAC sink 6.1%, and the core diode about 2% through the mirror. The core diode and the wide device move the core current by under 1.5%. In the DAC the 63 switched units and the reference diode carry about 1.4% and the split about 1%. The final design has the pair of 4 strings of 3 units, the sink of 8 strings of 4 units at 20 nA, 63 reference units and a split of 4 output devices of 64.
 
 ``por``'s slow edge into the logic's clear
-   ``por`` falls in 6 to 12 ns on purpose, so that its edge does not kick the DAC, and the flow's constraints bounded it at 66 ns. The max-slew report then flagged the input buffer on ``por`` (1.5 ns limit) by 64.5 ns. The logic now takes ``ready`` instead, whose own driver gives a 10 to 90% rise of 0.19 to 0.40 ns at the logic's input (``ready_edge``, 10 us and 1 ms ramps, every corner). The constraints bound ``ready`` at 0.6 ns, and the report shows no slew, capacitance or fanout violation (``make flow``, setup slack 1.358 and 1.799 ns and hold slack 0.817 and 0.217 ns at the slow and fast corners). ``por`` drives no logic.
+   ``por`` falls in 6 to 12 ns on purpose, so that its edge does not kick the DAC, and the flow's constraints bounded it at 66 ns. The max-slew report then flagged the input buffer on ``por`` (1.5 ns limit) by 64.5 ns. The logic now takes ``ready`` instead, whose own driver gives a 10 to 90% rise of 0.19 to 0.40 ns at the logic's input (``ready_edge``, 10 us and 1 ms ramps, every corner). The constraints bound ``ready`` at 0.6 ns, and the report shows no slew, capacitance or fanout violation (flow bench in the CI run of commit 174de44, with setup slack 1.358 and 1.799 ns and hold slack 0.817 and 0.217 ns at the slow and fast corners). ``por`` drives no logic.
 
 Logic bench blind to a release that ignored ``trim_test``
    The first logic bench with the release held ``trim_test`` high for 17 us, shorter than the wait, so a model whose ``ready`` ignored ``trim_test`` still passed. It now holds ``trim_test`` 32 us. A model with no wait fails 26 checks and one whose ``ready`` ignores ``trim_test`` fails 2 (``make logic`` on copies of the model, not kept). Icarus rejects automatic variables inside ``fork``, so the model's wait runs in an automatic task.
@@ -386,4 +386,4 @@ Crossing found before its start time
    ``measure::first_rise_after`` can return a crossing just before its start time when one simulator step spans it, which the release script's unit tests showed. The release script finds its edges with its own crossing search, and the procedure is unchanged.
 
 Release bench at five CPU-minutes a run
-   Each release run takes 278 to 306 s on one core. Of its 15,665 time points, 8,742 are sub-nanosecond steps at the 1,640 capture edges (2 ns edges every 0.5 us), so a longer maximum step would not help. The three rows add about 15 CPU-minutes to CI.
+   Each release run took 278 to 306 s on one core while designing, and 246 to 273 s in the CI run of commit 174de44, over the 4 core-minute aim for one whole-macro transient. Of its 15,665 time points, 8,742 are sub-nanosecond steps at the 1,640 capture edges (2 ns edges every 0.5 us), so a longer maximum step would not help. The nine rows share three runs, which add about 13 CPU-minutes to CI.

@@ -42,6 +42,17 @@ proc steps {low changes} {
     return $corners
 }
 
+# Corners of a signal that starts low and toggles at each time
+proc toggles {times top} {
+    set level 0.0
+    set changes {}
+    foreach time $times {
+        set level [expr {$level > 0 ? 0.0 : $top}]
+        lappend changes $time $level
+    }
+    return [steps 0.0 $changes]
+}
+
 # Write one record. reports maps a capture number to what the logic shows after
 # its falling edge: {valid no_sun row_code col_code}; the outputs clear where
 # ready falls. Options replace the edge times of por, ready and trim_test.
@@ -60,20 +71,8 @@ proc write_case {name reports args} {
     foreach time [dict get $options por] {
         lappend por [expr {$time - $edge}] $top [expr {$time + $edge}] 0.0
     }
-    set level 0.0
-    set changes {}
-    foreach time [dict get $options ready] {
-        set level [expr {$level > 0 ? 0.0 : $top}]
-        lappend changes $time $level
-    }
-    set ready [steps 0.0 $changes]
-    set level 0.0
-    set changes {}
-    foreach time [dict get $options test] {
-        set level [expr {$level > 0 ? 0.0 : $top}]
-        lappend changes $time $level
-    }
-    set test [steps 0.0 $changes]
+    set ready [toggles [dict get $options ready] $top]
+    set test [toggles [dict get $options test] $top]
 
     # Captures, and the output state after each fall and at each fall of ready
     set capture_changes {}
