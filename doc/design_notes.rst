@@ -387,3 +387,6 @@ Crossing found before its start time
 
 Release bench at five CPU-minutes a run
    Each release run took 278 to 306 s on one core while designing, and 246 to 273 s in the CI run of commit 174de44, over the 4 core-minute aim for one whole-macro transient. Of its 15,665 time points, 8,742 are sub-nanosecond steps at the 1,640 capture edges (2 ns edges every 0.5 us), so a longer maximum step would not help. The nine rows share three runs, which add about 13 CPU-minutes to CI.
+
+Readout tests hung under a path with capitals
+   ``make tests`` on a clone under ``/tmp/cD`` hung in ``tests/test_readout.tcl``, with both of ngspice's threads waiting in the Icarus shim. ngspice lowercases the path in the d_cosim model line, so it looked for ``/tmp/cd/build/rtl/centroid.vvp``, printed "Unable to open input file", ran the logic with no ports and then hung or read every code as 0 (a clone under ``/tmp/cE`` did the same, and one under ``/tmp/yy`` read correctly 8 times in 8). The test now runs ngspice under a 60 s time limit and fails a case whose output holds that message or the port-count warning, and the README asks for a path with no capitals.

@@ -40,7 +40,14 @@ proc run_deck {name parameters} {
     }
     puts $handle ".include lines_fixture.sp"
     close $handle
-    catch {exec ngspice -b $deck 2>@1} output
+
+    # Fail a run that hangs or that runs without the logic
+    # ngspice lowercases the d_cosim path, so under a project path with
+    # capitals Icarus finds no file, the logic has no ports and the run may hang.
+    catch {exec timeout 60 ngspice -b $deck 2>@1} output
+    if {[regexp -line {^.*(Unable to open input file|mismatched XSPICE/co-simulator|Killed|Terminated).*$} $output line]} {
+        report "$name: logic" 0 [string trim $line]
+    }
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^([a-z_]+) = (\S+)$} [string trim $line] -> key value]} {

@@ -190,6 +190,8 @@ Pixel r,c is pd(8r+c) on row_n r and col_n c. The devices with their guard rings
 
 You need the tools of the machine image: ngspice 45 with its Icarus co-simulation library (`ivlng.so`), xschem, Icarus Verilog 13, Magic, KLayout, Tcl 8.6, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
+Keep the clone under a path with no capital letters. ngspice lowercases the path of the compiled logic that `benches/centroid.sp` passes to its co-simulation, so under `/tmp/cD` Icarus finds no file, the logic runs with no ports and a run may hang. `tests/test_readout.tcl` fails on that message, and the whole-macro rows then read wrong codes.
+
 Run the whole macro at the typical corner with spot 5, which prints the codes, the latency and the power:
 
     make frame
