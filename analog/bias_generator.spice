@@ -253,8 +253,8 @@ xbn por porb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 
 * Release timer
 * pd_ref relaxes from the boost with C n VT / I_ref, about 3 us at ss_cold,
-* so hold ready low while por or trim_test is high and for about five of
-* those after both fall. The drain is the same 10 nA unit that sets I_ref
+* so hold ready low while por or trim_test is high and for 17 to 25 us, six
+* to eight of those, after both fall. The drain is the same 10 nA unit that sets I_ref
 * through the DAC, so the wait tracks the threshold's time constant.
 xtestp testb trim_test vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtestn testb trim_test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -238,7 +238,7 @@ In continuous mode the threshold is the trimmed current. The trip point, as the 
 
 .. image:: trip_sweep.png
 
-With code 14 held at the typical process, the trip point rises from 0.9575 nA at 0 C to 1.148 nA at 70 C at 1.62 V, and from 1.008 to 1.197 nA at 1.98 V (schematic, ``make trip-sweep`` at commit 2326dbb with local changes). That is about 0.27% a degree, because the trimmed current follows the beta multiplier's reference current, which goes as T/R, and the trim at 27 C leaves that slope in place. The high supply adds about 5%. At the four ends of the range a trip run at tt on the extracted array gives 0.9613, 1.012, 1.147 and 1.196 nA, within 0.4% of the schematic (single run of ``signoff sim signoff/gaspix.toml trip --corner tt``).
+With code 14 held at the typical process, the trip point rises from 0.9575 nA at 0 C to 1.148 nA at 70 C at 1.62 V, and from 1.008 to 1.197 nA at 1.98 V (schematic, ``make trip-sweep`` at commit 2326dbb with local changes, which were the record generators and no circuit or bench that the sweep runs, and before the release timer). That is about 0.27% a degree, because the trimmed current follows the beta multiplier's reference current, which goes as T/R, and the trim at 27 C leaves that slope in place. The high supply adds about 5%. At the four ends of the range a trip run at tt on the extracted array gives 0.9613, 1.012, 1.147 and 1.196 nA, within 0.4% of the schematic (single run of ``signoff sim signoff/gaspix.toml trip --corner tt``).
 
 Over 30 mismatch seeds the array-mean trip point lies between 0.889 and 1.333 nA, and the mean plus and minus 3 sigma between 0.829 and 1.376 nA (page "Trip photocurrent over mismatch seeds").
 

@@ -221,6 +221,16 @@ Build everything from source, run the project's tests and run `signoff run` on e
 | `make trip-sweep` | the trip bench at tt from 0 to 70 C at 1.62 and 1.98 V on the schematic, trimmed at 27 C and 1.8 V, recorded in `doc/trip_sweep.rst` with `doc/trip_sweep.png` (16 runs two at a time, about 15 minutes on a shared machine, needs gnuplot) |
 | `make trip-seeds` | the trip bench over 30 mismatch seeds at ss_cold, 0 C, 1.62 V, ff_hot, 70 C, 1.98 V, and the crossings ss_low_passives, 0 C, 1.62 V and ff_high_passives, 70 C, 1.62 V, three jobs at a time (`SEED_JOBS`), recorded in `doc/trip_seeds.rst` (about 80 minutes at three jobs) |
 
+Three records were made in a tree with local changes, and none was made again since, so each describes the design of an earlier commit. The local changes are read from the commit that holds the current version of each record, against the commit that the record names.
+
+| Record | Named commit | Committed in | Changes against the named commit |
+|---|---|---|---|
+| `doc/trip_sweep.rst` and the datasheet's trip against temperature | 2326dbb | 900eca1 | the record generators and the sun-sweep testbench, no circuit or bench that the trip sweep runs |
+| `doc/latency_sweep.rst` | 900eca1 | 31df8da | documents only |
+| `doc/trip_seeds.rst` | a1b81cf | 8af311c | the `por` delay cap from 7 by 7 to 8 by 8 um, which no DC solution of the trip bench sees, tools, documents and the pending list |
+
+All three come before the release timer and `ready`. The trip bench's DC solutions do not see the timer, and the latency sweep runs the model, whose release starts settled.
+
 ## Verification
 
 | Bench | Source | What it does |
