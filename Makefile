@@ -96,11 +96,11 @@ check: tests signoff
 frame: all
 	signoff sim signoff/gaspix.toml frame --corner $(CORNER) --at spot=$(SPOT)
 
-# Frames at 2, 3 and 5 nA at every corner, recorded in doc/integration_threshold.rst
+# Frames at 2, 3, 4 and 5 nA at every corner, recorded in doc/integration_threshold.rst
 integration: all
 	@mkdir -p build/integration
 	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/gaspix.toml frame --corner $$corner --at lit=2e-9,3e-9,5e-9 --out build/integration/$$corner \
+	  signoff sim signoff/gaspix.toml frame --corner $$corner --at lit=2e-9,3e-9,4e-9,5e-9 --out build/integration/$$corner \
 	    | tee build/integration/$$corner.log; \
 	done
 	tclsh tools/integration_table.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')" \

@@ -211,7 +211,7 @@ Build everything from source, run the project's tests and run `signoff run` on e
 | `make tests` | centroid testbench in Icarus, measurement tests and bench readout tests |
 | `make signoff` | `signoff run` on every configuration, which fails unless the last line is PASS or OPEN |
 | `make powerup-slow` | the powerup bench on a 5 ms ramp with `rst_n` tied to the supply and a capture every 50 us at tt, ss_cold and ff_hot, recorded in `doc/powerup_slow.rst` (three runs of about 2 minutes at once) |
-| `make integration` | frames at 2, 3 and 5 nA at every corner, recorded in `doc/integration_threshold.rst` (about 6 CPU-minutes) |
+| `make integration` | frames at 2, 3, 4 and 5 nA at every corner, recorded in `doc/integration_threshold.rst` (about 8 CPU-minutes) |
 | `make frame-seeds` | frame at spots 5 and 10 over 10 mismatch seeds at ss_cold and ff_hot, recorded in `doc/frame_seeds.rst` |
 | `make crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, with frame and step at the trim code found there, recorded in `doc/crossings.rst` |
 | `make logic` | the logic testbench and reset test around the real-number model `model/gaspix_model.sv` in Icarus (about a CPU-minute) |
