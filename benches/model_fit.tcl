@@ -91,41 +91,63 @@ proc model::anode_capacitance {law temperature current level elapsed} {
     return [expr {$elapsed / ($sum * $width / 3.0)}]
 }
 
-# Solve the comparator step law, delay = time / tanh(overdrive / linear),
-# from the delays at two overdrives, in either order
-proc model::comparator_law {overdrive_a delay_a overdrive_b delay_b} {
-    foreach value [list $overdrive_a $delay_a $overdrive_b $delay_b] {
+# Return log(cosh(x)) without overflow
+proc model::log_cosh {x} {
+    set x [expr {abs($x)}]
+    return [expr {$x + log(1.0 + exp(-2.0 * $x)) - log(2.0)}]
+}
+
+# Return acosh(exp(y)) without overflow, for y >= 0
+proc model::acosh_exp {y} {
+    return [expr {$y + log(1.0 + sqrt(1.0 - exp(-2.0 * $y)))}]
+}
+
+# Return the delay from vth to the switching point for an anode ramp of the
+# given slope under the model's comparator, whose state rises at
+# tanh(overdrive / linear) / time from zero
+proc model::ramp_delay {time linear slope} {
+    return [expr {$linear / $slope * [acosh_exp [expr {$slope * $time / $linear}]]}]
+}
+
+# Solve the comparator law from the delays of anode ramps at two slopes, in
+# either order
+proc model::ramp_law {slope_a delay_a slope_b delay_b} {
+    foreach value [list $slope_a $delay_a $slope_b $delay_b] {
         if {![string is double -strict $value] || $value <= 0} {
-            error "model: overdrives and delays must be positive numbers, not '$value'"
+            error "model: slopes and delays must be positive numbers, not '$value'"
         }
     }
-    if {$overdrive_a == $overdrive_b} {
-        error "model: the two overdrives are equal"
+    if {$slope_a == $slope_b} {
+        error "model: the two slopes are equal"
     }
-    if {$overdrive_a > $overdrive_b} {
-        lassign [list $overdrive_b $delay_b $overdrive_a $delay_a] overdrive_a delay_a overdrive_b delay_b
+    if {$slope_a < $slope_b} {
+        lassign [list $slope_b $delay_b $slope_a $delay_a] slope_a delay_a slope_b delay_b
     }
 
-    # The ratio of the delays rises from 1 towards the ratio of the overdrives as linear grows
-    set ratio [expr {$delay_a / $delay_b}]
-    set ceiling [expr {$overdrive_b / $overdrive_a}]
+    # The slow ramp's delay lies between the fast one's (a comparator that
+    # switches at once) and sqrt(slope ratio) times it (a linear one)
+    set ratio [expr {$delay_b / $delay_a}]
+    set ceiling [expr {sqrt($slope_a / $slope_b)}]
     if {$ratio <= 1.0 || $ratio >= $ceiling} {
         error [format "model: delay ratio %.4g lies outside the law's range 1 to %.4g" $ratio $ceiling]
     }
-    set low [expr {log($overdrive_a * 1e-3)}]
-    set high [expr {log($overdrive_b * 1e3)}]
+
+    # Bisect on the linear range, taking the time from the fast ramp
+    set swing [expr {$slope_a * $delay_a}]
+    set low [expr {log($swing * 1e-4)}]
+    set high [expr {log($swing * 1e4)}]
     for {set pass 0} {$pass < 200} {incr pass} {
         set middle [expr {($low + $high) / 2.0}]
         set linear [expr {exp($middle)}]
-        set trial [expr {tanh($overdrive_b / $linear) / tanh($overdrive_a / $linear)}]
-        if {$trial < $ratio} {
+        set time [expr {$linear / $slope_a * [log_cosh [expr {$slope_a * $delay_a / $linear}]]}]
+        if {[ramp_delay $time $linear $slope_b] < $delay_b} {
             set low $middle
         } else {
             set high $middle
         }
     }
     set linear [expr {exp(($low + $high) / 2.0)}]
-    return [list [expr {$delay_a * tanh($overdrive_a / $linear)}] $linear]
+    return [list [expr {$linear / $slope_a * [log_cosh [expr {$slope_a * $delay_a / $linear}]]}] $linear]
 }
 
 # Return the first time after start at which a waveform crosses level in the

@@ -5,6 +5,7 @@ module model_frame #(
   parameter int SPOT = 5,
   parameter int TRIM = 14,
   parameter real TEMPERATURE = 27.0,
+  parameter real LIT = 10e-9,
   parameter real I_UNIT = 21.5e-12,
   parameter real BUFFER_OFFSET = 0.0,
   parameter real C_PIXEL = 5e-15,
@@ -14,8 +15,7 @@ module model_frame #(
   parameter real LINE_RELEASE = 300e-9
 );
 
-  // frame timing and light of the frame bench
-  localparam real LIT = 10e-9;
+  // frame timing and background of the frame bench
   localparam real DARK = 100e-12;
   localparam real RELEASE_NS = 1000.0;
   localparam real CAPTURE_NS = RELEASE_NS + 13500.0;

@@ -1,5 +1,6 @@
-* line fixture of the model bench: bias generator, DAC, buffer and replica
-* The deck adds the lines, their receivers and the gate drive.
+* bias fixture of the model bench: bias generator, DAC, buffer and replica
+* The reference run reads its operating point. The line run adds the lines,
+* their receivers and the gate drive.
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

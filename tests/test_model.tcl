@@ -35,6 +35,20 @@ proc charge_time {law temperature current capacitance level} {
     return $time
 }
 
+# Step the model's comparator state under an anode ramp from vth and return
+# the time at which it reaches its switching point
+proc ramp_switch {time linear slope} {
+    set state 0.0
+    set elapsed 0.0
+    set step [expr {$time / 20000.0}]
+    while {$state < 1.0} {
+        set middle [expr {$elapsed + $step / 2.0}]
+        set state [expr {$state + $step * tanh($slope * $middle / $linear) / $time}]
+        set elapsed [expr {$elapsed + $step}]
+    }
+    return $elapsed
+}
+
 puts "spice_value"
 near "femtofarads" [model::spice_value 10f] 10e-15 1e-9
 near "mega before milli" [model::spice_value 1.5meg] 1.5e6 1e-9
@@ -80,24 +94,26 @@ near "twice the time, twice the capacitance" [model::anode_capacitance $law 27 1
 fails "level above the open-circuit voltage" {model::anode_capacitance $law 27 10e-9 0.5 1e-6} "*never charges*"
 fails "no elapsed time" {model::anode_capacitance $law 27 10e-9 0.3 0} "*must be positive*"
 
-puts "comparator_law"
-foreach {time linear} {150e-9 0.06 300e-9 0.09 80e-9 0.03} {
-    set slow [expr {$time / tanh(0.01 / $linear)}]
-    set fast [expr {$time / tanh(0.1 / $linear)}]
-    lassign [model::comparator_law 0.01 $slow 0.1 $fast] got_time got_linear
-    near "time from $time s and $linear V" $got_time $time 0.01
-    near "linear from $time s and $linear V" $got_linear $linear 0.01
-    lassign [model::comparator_law 0.1 $fast 0.01 $slow] got_time got_linear
-    near "time with the steps swapped" $got_time $time 0.01
-    near "linear with the steps swapped" $got_linear $linear 0.01
+puts "ramp_law"
+foreach {time linear} {920e-9 0.05 300e-9 0.02 2e-6 0.2} {
+    set fast [ramp_switch $time $linear 0.1e6]
+    set slow [ramp_switch $time $linear 0.02e6]
+    near "ramp delay from the law at $time s and $linear V" [model::ramp_delay $time $linear 0.1e6] $fast 0.01
+    lassign [model::ramp_law 0.1e6 $fast 0.02e6 $slow] got_time got_linear
+    near "time from $time s and $linear V" $got_time $time 0.02
+    near "linear from $time s and $linear V" $got_linear $linear 0.02
+    lassign [model::ramp_law 0.02e6 $slow 0.1e6 $fast] got_time got_linear
+    near "time with the ramps swapped" $got_time $time 0.02
+    near "linear with the ramps swapped" $got_linear $linear 0.02
 }
-set slow [expr {150e-9 / tanh(0.01 / 0.06)}]
-set fast [expr {150e-9 / tanh(0.1 / 0.06)}]
-fails "delays swapped between the overdrives" {model::comparator_law 0.01 $fast 0.1 $slow} "*outside the law's range*"
-fails "delays wider apart than the overdrives" {model::comparator_law 0.01 [expr {20 * $fast}] 0.1 $fast} "*outside the law's range*"
-fails "equal overdrives" {model::comparator_law 0.01 $slow 0.01 $fast} "*equal*"
-fails "negative delay" {model::comparator_law 0.01 -1e-7 0.1 $fast} "*positive*"
-fails "missing delay" {model::comparator_law 0.01 {} 0.1 $fast} "*positive*"
+set fast [ramp_switch 920e-9 0.05 0.1e6]
+set slow [ramp_switch 920e-9 0.05 0.02e6]
+report "slower ramp switches later" [expr {$slow > $fast}] "got $slow and $fast"
+fails "delays swapped between the slopes" {model::ramp_law 0.1e6 $slow 0.02e6 $fast} "*outside the law's range*"
+fails "delays wider apart than a linear comparator's" {model::ramp_law 0.1e6 $fast 0.02e6 [expr {3 * $fast}]} "*outside the law's range*"
+fails "equal slopes" {model::ramp_law 0.1e6 $fast 0.1e6 $slow} "*equal*"
+fails "negative delay" {model::ramp_law 0.1e6 -1e-7 0.02e6 $slow} "*positive*"
+fails "missing delay" {model::ramp_law 0.1e6 {} 0.02e6 $slow} "*positive*"
 
 puts "crossing"
 set times {0 1 2 3 4 5 6}
