@@ -2,29 +2,30 @@
 `timescale 1ns/1ps
 
 module gaspix_model #(
-  // Defaults are the typical corner's fit by the model bench (tt, 27 C,
-  // 1.8 V, schematic blocks with the extracted array)
+  // Defaults are the model bench's fit at tt, 27 C and 1.8 V, run by
+  // signoff sim on a clean clone of b0a2d73: block runs with the extracted
+  // array and the other blocks as schematics
 
   // trim DAC unit current, I = I_UNIT x (32 + trim)
   parameter real I_UNIT = 21.77e-12,
   // boost onto pd_ref while por or trim_test is high
   parameter real I_BOOST = 100e-9,
   // threshold buffer's vth minus pd_ref
-  parameter real BUFFER_OFFSET = 0.23e-3,
+  parameter real BUFFER_OFFSET = 0.2292e-3,
   // anode capacitance of a pixel beyond the diode's own
-  parameter real C_PIXEL = 10.19e-15,
+  parameter real C_PIXEL = 10.09e-15,
   // comparator: time to its switching point at full tail current, and the
   // overdrive over which the pair's output current is linear
-  parameter real COMPARATOR_TIME = 912e-9,
-  parameter real COMPARATOR_LINEAR = 50.91e-3,
+  parameter real COMPARATOR_TIME = 693.8e-9,
+  parameter real COMPARATOR_LINEAR = 46.38e-3,
   // output node swing beyond the switching point, in units of the switching point
   parameter real COMPARATOR_SWING = 2.0,
   // line and Schmitt receiver, comparator switching to hit, both edges
-  parameter real LINE_ASSERT = 2.594e-9,
-  parameter real LINE_RELEASE = 183.2e-9,
-  // release: ready rises this long after por and trim_test are both low, the
-  // bias generator's settling wait in its startup fixture after a 10 us ramp
-  // (21.2 us at tt, 16.9 us at ff_hot, 25.1 us at ss_cold)
+  parameter real LINE_ASSERT = 2.587e-9,
+  parameter real LINE_RELEASE = 182.7e-9,
+  // release: ready rises this long after por and trim_test are both low
+  // (release bench in the CI run of 174de44: 21.2 us at tt, 17.05 us at
+  // ff_hot, 24.9 us at ss_cold)
   parameter real RELEASE_WAIT = 21.2e-6,
   parameter real STEP = 10e-9
 ) (
