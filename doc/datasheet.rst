@@ -3,7 +3,7 @@ GASPIX sun-position macro
 
 GASPIX finds the sun spot on an 8 by 8 array of photovoltaic pixels and reports its centre in half-pixel steps. It is a hard macro on SKY130 for one supply of 1.62 to 1.98 V and 0 to 70 C. Each pixel compares the open-circuit voltage of its photodiode with that of a shielded replica photodiode that carries a trimmed reference current of 1 nA. Because both diodes follow the same law, a pixel trips when its photocurrent exceeds the reference current, whatever the temperature. A lit pixel pulls its row and column lines low, and on a capture strobe the centroid logic reports the first plus the last active row and column.
 
-Every figure names its source (the real-number model, the schematic or the extracted pixel array) and the run that made it. The sign-off figures come from the CI run of ``make check`` on a clean clone of commit 5119102 unless stated otherwise.
+Every figure names its source (the real-number model, the schematic or the extracted pixel array) and the run that made it. The sign-off figures come from the CI run of ``make check`` on a clean clone of commit 174de44 unless stated otherwise. Later commits changed no circuit and no bench other than the model bench: only a netlist comment, the model, tests, tools and documents.
 
 Block diagram
 -------------
@@ -117,11 +117,35 @@ In integration mode you hold ``pix_rst`` high to reset every anode to vss, and t
    * - Codes read
      - 14.5 us
 
-Latency runs from ``pix_rst`` falling through vdd/2 to the last of the spot's row and column lines rising through vdd/2. At tt, spot 5 and 10 nA the model bench's transistor frame (extracted array) gives 5.244 us and the model 5.42 us, 3.357% apart (model bench in the CI run of 5119102, which gives 3.39% at ss_cold and 4.22% at ff_hot). A dimmer spot takes longer. The figure below comes from the model at its typical fit, with the lit pixels swept from 1 to 100 nA (``make latency-sweep`` at commit 900eca1). At 27 C the lines take 12.4 us at 4 nA and 15.5 us at 3.2 nA, so a capture at 13.5 us finds the spot from about 4 nA.
+Latency runs from ``pix_rst`` falling through vdd/2 to the last of the spot's row and column lines rising through vdd/2. A dimmer spot takes longer. The figure below comes from the model at its typical fit, with the lit pixels swept from 1 to 100 nA (``make latency-sweep`` at commit 4374921). At 27 C the lines take 11.9 us at 4.0 nA and 15.0 us at 3.2 nA, so a capture at 13.5 us finds the spot from about 4 nA.
 
 .. image:: latency_sweep.png
 
 The page "Latency against photocurrent" has every point. Note that only the photodiode law follows the temperature in the model, while its comparator and line timing stay at the typical fit.
+
+The model's parameters are fitted at each corner on runs of the blocks that set them, and the model is then compared with the transistor frame (extracted array) at spot 5, at 10 nA and at 5 and 4 nA, which no fit uses. The two latencies agree within 3.5% everywhere (single runs of ``signoff sim signoff/gaspix.toml model`` on a clean clone of b0a2d73).
+
+.. list-table:: Model against the transistor frame, spot 5
+   :header-rows: 1
+
+   * - Light
+     - tt, frame and model (us)
+     - ss_cold, frame and model (us)
+     - ff_hot, frame and model (us)
+   * - 10 nA
+     - 5.244, 5.10
+     - 6.171, 5.96
+     - 3.886, 3.79
+   * - 5 nA
+     - 9.70, 9.60
+     - 11.37, 11.17
+     - 7.18, 7.12
+   * - 4 nA
+     - 11.95, 11.88
+     - 13.98, 13.81
+     - 8.87, 8.86
+
+At ss_cold and 4 nA the lines rise after the capture at 13.5 us, so both read the frame as missed.
 
 In continuous mode you keep ``pix_rst`` low. Every anode then sits at its own open-circuit voltage, the lines follow the light, and any capture reports the spot.
 
@@ -227,27 +251,27 @@ The spot is 3 by 3 with a 10 nA centre. Each code has one edge of pixels at 1.25
 Trim
 ----
 
-The trip current is I = I_unit x (32 + code), with I_unit about 21.8 pA at tt (18.6 pA at ss_cold, 27.1 pA at ff_hot, model bench), so one step is 2.2% of the current at code 14 and 3.1% at code 0. To trim a part, hold it at 27 C and 1.8 V, set ``trim_test`` high, hold ``iref_test`` near 0.36 V and step trim4 to trim0 through codes 0 to 31. Keep the code whose ``iref_test`` current is nearest 1 nA and drive it on trim4 to trim0 from then on. While ``trim_test`` is high the DAC boosts pd_ref, so no pixel fires, and ``ready`` is low, so the logic is held clear. When ``trim_test`` falls, pd_ref relaxes from the boost level as it does after ``por``, and ``ready`` rises 17.0 us (ff_hot), 21.3 us (tt) and 25.0 us (ss_cold) later. The first capture after that reads the spot exactly (section "Release of the logic").
+The trip current is I = I_unit x (32 + code), with I_unit about 21.8 pA at tt (18.6 pA at ss_cold, 27.1 pA at ff_hot, from the DAC's operating point in single runs of ``signoff sim signoff/gaspix.toml model`` on a clean clone of b0a2d73, schematic), so one step is 2.2% of the current at code 14 and 3.1% at code 0. To trim a part, hold it at 27 C and 1.8 V, set ``trim_test`` high, hold ``iref_test`` near 0.36 V and step trim4 to trim0 through codes 0 to 31. Keep the code whose ``iref_test`` current is nearest 1 nA and drive it on trim4 to trim0 from then on. While ``trim_test`` is high the DAC boosts pd_ref, so no pixel fires, and ``ready`` is low, so the logic is held clear. When ``trim_test`` falls, pd_ref relaxes from the boost level as it does after ``por``, and ``ready`` rises 17.0 us (ff_hot), 21.3 us (tt) and 25.0 us (ss_cold) later. The first capture after that reads the spot exactly (section "Release of the logic").
 
-The trim search of the trip bench finds code 14 at tt, 16 at ss_cold and 10 at ff_hot (design notes). The CI run of 5119102 gives the same range, 10 to 16, against the project's limit of 2 to 29. Over 30 mismatch seeds the search finds codes 14 to 20 at ss_cold and 8 to 13 at ff_hot, and 2 to 6 and 22 to 29 at the two crossings of the passives against the transistors (page "Trip photocurrent over mismatch seeds", commit a1b81cf, extracted array).
+The trim search of the trip bench finds code 14 at tt, 16 at ss_cold and 10 at ff_hot (design notes). The CI run of 174de44 gives the same range, 10 to 16, against the project's limit of 2 to 29. Over 30 mismatch seeds the search finds codes 14 to 20 at ss_cold and 8 to 13 at ff_hot, and 2 to 6 and 22 to 29 at the two crossings of the passives against the transistors (page "Trip photocurrent over mismatch seeds", ``make trip-seeds`` at commit a1b81cf with a local change to the ``por`` delay cap, before the release timer, extracted array).
 
 Thresholds
 ----------
 
-In continuous mode the threshold is the trimmed current. The trip point, as the mean over the array after the trim at 27 C and 1.8 V on each process corner, lies between 0.9507 nA (ff_hot process, 0 C, 1.62 V) and 1.196 nA (CI run of 5119102, extracted array). The figure below holds the typical part's code and sweeps temperature at both supplies.
+In continuous mode the threshold is the trimmed current. The trip point, as the mean over the array after the trim at 27 C and 1.8 V on each process corner, lies between 0.9506 nA (ff_hot process, 0 C, 1.62 V) and 1.195 nA (CI run of 174de44, extracted array). The figure below holds the typical part's code and sweeps temperature at both supplies.
 
 .. image:: trip_sweep.png
 
 With code 14 held at the typical process, the trip point rises from 0.9575 nA at 0 C to 1.148 nA at 70 C at 1.62 V, and from 1.008 to 1.197 nA at 1.98 V (schematic, ``make trip-sweep`` at commit 2326dbb with local changes, which were the record generators and no circuit or bench that the sweep runs, and before the release timer). That is about 0.27% a degree, because the trimmed current follows the beta multiplier's reference current, which goes as T/R, and the trim at 27 C leaves that slope in place. The high supply adds about 5%. At the four ends of the range a trip run at tt on the extracted array gives 0.9613, 1.012, 1.147 and 1.196 nA, within 0.4% of the schematic (single run of ``signoff sim signoff/gaspix.toml trip --corner tt``).
 
-Over 30 mismatch seeds the array-mean trip point lies between 0.889 and 1.333 nA, and the mean plus and minus 3 sigma between 0.829 and 1.376 nA (page "Trip photocurrent over mismatch seeds").
+Over 30 mismatch seeds the array-mean trip point lies between 0.889 and 1.333 nA, and the mean plus and minus 3 sigma between 0.829 and 1.376 nA (the same page and run).
 
-In integration mode a pixel fires only if its anode reaches vth before the capture, so its threshold is about C x vth / t. With the capture at 13.5 us the frame bench finds a spot at 5 nA at every corner and at 3 nA only at ff_hot (page "Integration-mode threshold", commit 7b7d292, schematic with estimated wire loads). The model gives an exact frame from 5.0 nA at 0 C, 4.0 nA at 27 C and 3.2 nA at 70 C (sweep points of ``make latency-sweep``). To detect dimmer spots you can capture later, at the cost of latency.
+In integration mode a pixel fires only if its anode reaches vth before the capture, so its threshold is about C x vth / t. With the capture at 13.5 us the frame bench finds a spot at 5 nA at every corner, at 4 nA at tt and ff_hot, and at 3 nA only at ff_hot (page "Integration-mode threshold", ``make integration`` on a clean clone of c54cab4, extracted array). The model gives an exact frame from 5.0 nA at 0 C, 4.0 nA at 27 C and 3.2 nA at 70 C (sweep points of ``make latency-sweep`` at commit 4374921). To detect dimmer spots you can capture later, at the cost of latency.
 
 Sun angle
 ---------
 
-With a square aperture 200 um above the array's centre, a 50 um spot and 10 nA in a fully lit pixel, the codes cover about -26 to +26 degrees on each axis, with a code change every 4.5 degrees in the median (model, page "Code against sun angle").
+With a square aperture 200 um above the array's centre, a 50 um spot and 10 nA in a fully lit pixel, the codes cover about -26 to +26 degrees on each axis, with a code change every 4.5 degrees in the median (model, page "Code against sun angle", ``make sun-sweep`` at commit 4374921).
 
 .. image:: sun_sweep.png
 

@@ -114,7 +114,7 @@ How the upset rows judge a hit
         - 0 at every corner
         - 0.06 to 0.10
 
-   The rows run at tt and ss_cold. On the six corners of the crossings configuration the same runs recover in 3.1 to 8.4 us with nothing unguarded (before the core pair and the DAC sink were enlarged, not rerun since). Charge pushed into nbias or pbias is not run.
+   The rows run at tt and ss_cold. On the four crossing corners that run the upset bench (ss_cold_high_supply, ff_hot_low_supply, ss_low_passives and ff_high_passives) the same runs recover in 7.24 to 11.24 us with nothing unguarded (page "Crossing corners", made before the release timer). Charge pushed into nbias or pbias is not run.
 
 Logic released before the threshold had settled
    After ``por`` falls, pd_ref relaxes from the boost level with C n VT / I_ref, about 3 us at ss_cold, while ``por`` was all that held the logic clear. In continuous mode after a 10 us ramp, with a 3 by 3 spot at 10 nA and one edge column at 2 nA, the first 5 captures every 0.5 us from the fall of ``por`` reported ``no_sun`` with the sun in view, the next 2 reported ``valid`` one half pixel short, and the first exact capture came 4.1 us after the fall at tt (6, 3 and 5.1 us at ss_cold). The same followed the fall of ``trim_test``, and while ``trim_test`` was high the logic was not held clear at all. The bias generator now has a release timer and a ``ready`` output, and the logic's clear is ``rst_n`` and ``ready``. A cap hung from vdd is held at vdd while ``por`` or ``trim_test`` is high and is then drained by a 10 nA nbias unit, the same unit that sets I_ref through the DAC, so the wait follows the threshold's time constant. A Schmitt trigger and two minimum-length inverters drive ``ready``. In the startup fixture (code 13) pd_ref is within 1 mV of its final value 11.3, 12.7 and 13.9 us after ``por`` falls at ff_hot, tt and ss_cold. A 200 fF cap gave waits of 22.8, 28.5 and 33.8 us, and the cap is now 8.5 by 8.5 um, about 145 fF, for 16.9, 21.2 and 25.1 us, which is 1.5 times the 1 mV settling at ff_hot (``startup`` with pd_ref and ``ready`` saved, exploration decks not kept). The release bench showed that pd_ref does not settle monotonically. It falls from the boost level to 12 to 21 mV below its final value 4 to 6 us after the fall, then returns within 1 mV after 12 to 14 us, so a pixel at half the trip current reads lit in the dip. The wait covers the dip too, and the bench's spot is ringed by pixels at 0.7 times the trip current, which must read dark. Copies of the design with the cap cut to 5 by 5 and 6 by 6 um (waits of 6.8 and 9.1 us at ff_hot) also read 0 misses on the release bench (``release``, ff_hot, copies not kept), so the bench shows the release at the drawn wait, but not how short a wait would first fail. The wait keeps the margin of 1.5 times the 1 mV settling.
@@ -135,7 +135,7 @@ Phase margin of 55.5 degrees with every pixel lit
    The comparators add Miller load on vth when their outputs swing. The nulling resistor went from 1.0 to 1.5 Mohm, which gives 64 degrees with all 64 pixels at 10 nA.
 
 Phase margin of 55.7 degrees with the lit array at the low supply
-   The buffer bench held every pixel at 1 nA, where the margin was 66 to 68 degrees. With every pixel at 10 nA the switching comparators add Miller load on vth, and at ff, 70 C and 1.62 V the margin fell to 55.7 degrees (65.9 at threshold). A 0.65 pF compensation cap gave 65.3 degrees but cut the unity-gain frequency to 107 kHz. The second stage now runs at 400 nA from two driver units and four load units, which moves its output pole up and gives 67.6 degrees lit and 73.6 at threshold at 147 kHz for 0.36 uW more (``buffer``, ff_hot at vdd = 1.62). The bench now prints the margin at both loads, and the project row ``phase_margin_low_supply`` holds 60 degrees there. Over tt, ss_cold and ff_hot the lit margin is 69.1 to 71.3 degrees.
+   The buffer bench held every pixel at 1 nA, where the margin was 66 to 68 degrees. With every pixel at 10 nA the switching comparators add Miller load on vth, and at ff, 70 C and 1.62 V the margin fell to 55.7 degrees (65.9 at threshold). A 0.65 pF compensation cap gave 65.3 degrees but cut the unity-gain frequency to 107 kHz. The second stage now runs at 400 nA from two driver units and four load units, which moves its output pole up and gave 67.6 degrees lit and 73.6 at threshold at 147 kHz for 0.36 uW more (``buffer``, ff_hot at vdd = 1.62, at that time). Later changes to the bias generator leave 64.64 degrees lit at that corner (row ``phase_margin_low_supply``, CI run of 174de44). The bench now prints the margin at both loads, and the project row ``phase_margin_low_supply`` holds 60 degrees there. Over tt, ss_cold and ff_hot the lit margin is 69.1 to 71.3 degrees.
 
 R-2R DAC ratio error
    A PMOS R-2R ladder settles fast, but in these models each stage split 1.8 to 1.86 to 1 instead of 2, giving 3.9 to 4.3 LSB of ``dac_error``. It was reverted to the unit-mirror DAC.
@@ -390,3 +390,15 @@ Release bench at five CPU-minutes a run
 
 Readout tests hung under a path with capitals
    ``make tests`` on a clone under ``/tmp/cD`` hung in ``tests/test_readout.tcl``, with both of ngspice's threads waiting in the Icarus shim. ngspice lowercases the path in the d_cosim model line, so it looked for ``/tmp/cd/build/rtl/centroid.vvp``, printed "Unable to open input file", ran the logic with no ports and then hung or read every code as 0 (a clone under ``/tmp/cE`` did the same, and one under ``/tmp/yy`` read correctly 8 times in 8). The test now runs ngspice under a 60 s time limit and fails a case whose output holds that message or the port-count warning, and the README asks for a path with no capitals.
+
+Model fitted on the transient it was compared with
+   The model bench took the anode capacitance, the DAC unit and the buffer offset from a whole-macro charging run of spot 5 at 10 nA and then compared the model with the frame at that same point, so most of the 3.36% agreement at tt held by construction. It fitted the comparator on anode steps and then ran it on ramps. The bench now fits each parameter on its own block's run: the DAC and buffer at their operating point, one lit pixel of the extracted array for the capacitance with vth from a source, two anode ramps at 0.1 and 0.02 V/us for the comparator, and the line run. Against the frame at 10, 5 and 4 nA the model reads 2.75, 1.03 and 0.59% at tt, 3.42, 1.74 and 1.19% at ss_cold and 2.47, 0.88 and 0.11% at ff_hot (``signoff sim signoff/gaspix.toml model`` on a clean clone of b0a2d73). The ramp fit gives a comparator time of 694 ns at tt, against 912 ns from the steps.
+
+Reference run judged its time column
+   The first reference run of the new model bench failed with "pd_ref moves from 1e-06 to 2e-06 between 1 and 2 us", because the table's first column is time and the loop paired it with the name pd_ref. The loop now skips the time column.
+
+Records named the tree at their end
+   ``tools/crossings.tcl``, ``tools/frame_seeds.tcl`` and ``tools/trip_seeds.tcl`` read the commit when they wrote their page, about an hour after the runs started, so ``doc/crossings.rst`` names 914f299 although its runs may have started from c36b32c or ecf8365. Each tool now reads the commit before its first run and adds the tree's commit at the end when that differs.
+
+Second record of one clone marked with local changes
+   ``make sun-sweep`` run after ``make latency-sweep`` in the same clone named its commit "with local changes", because the first record's new page was still uncommitted there. Each record was then made in a clone of its own.

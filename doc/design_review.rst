@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Capture at 15 us with codes registered on its falling edge reports after 15 us, and a read at the rising edge sees the reset codes.
      - Major
      - Capture is high from 13.5 to 14.0 us after reset release and codes are read at 14.5 us. Latency runs from ``pix_rst`` falling through vdd/2 to the last of the spot's hit lines rising through vdd/2.
-     - ``frame`` bench, rows ``function_typical`` and ``function``. ``tests/test_readout.tcl`` checks the latency measure with known edges.
+     - ``frame`` bench, rows ``function_typical`` (tt) and ``function`` (every corner), which the README's results table lists by name. ``tests/test_readout.tcl`` checks the latency measure with known edges.
    * - R4
      - A crossing measure on a background line finds nothing in the passing case and voids the run.
      - Major
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The trim measures current at ``iref_test`` and never sees the buffer's offset, which moves vth for all 64 pixels. With 10 um2 devices a 3-sigma part trips at 0.50 nA at ss, 0 C and 1.84 nA at ff, 70 C.
      - Major
      - The buffer's input pair and first-stage mirror take at least 100 um2 a device. The trip budget carries a 3-sigma global term and a 3 mV systematic offset.
-     - ``make trip-seeds`` runs the trip bench over 30 mismatch seeds at ss_cold, 0 C, 1.62 V and ff_hot, 70 C, 1.98 V and records ``doc/trip_seeds.rst``. The mean less 3 sigma is 0.77 nA and the mean plus 3 sigma is 1.41 nA. The trim codes reach both ends of their range in that sweep, which is listed in ``signoff/pending``.
+     - ``make trip-seeds`` runs the trip bench over 30 mismatch seeds at ss_cold, 0 C, 1.62 V and ff_hot, 70 C, 1.98 V and records ``doc/trip_seeds.rst``. The mean less 3 sigma is 0.829 nA at its lowest and the mean plus 3 sigma 1.376 nA at its highest, and every code found lies within 2 to 29 (page "Trip photocurrent over mismatch seeds", made before the release timer, as the README says).
    * - R6
      - Minimum-length PMOS bit switches at ff, 70 C leak about 400 pA, so the DAC gives 1.54 nA for 1.13 nA.
      - Major
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - In integration mode a 2 nA pixel has not reached vth by a capture 14 us after reset, so the effective threshold is 2.2 to 3.6 nA.
      - Major, no row fails
      - The datasheet states that the trimmed threshold holds in continuous mode and gives the integration-mode threshold.
-     - ``make integration`` runs frames at 2, 3 and 5 nA at each corner and records them in ``doc/integration_threshold.rst``. Spots at 5 nA are found at every corner, at 3 nA only at ff_hot, and at 2 nA nowhere. The datasheet's Thresholds section states both thresholds, with the model's ``make latency-sweep``.
+     - ``make integration`` runs frames at 2, 3, 4 and 5 nA at each corner and records them in ``doc/integration_threshold.rst``. It now runs 4 nA too. Spots at 5 nA are found at every corner, at 4 nA at tt and ff_hot, at 3 nA only at ff_hot, and at 2 nA nowhere (``make integration`` on a clean clone of c54cab4, extracted array). The datasheet's Thresholds section states both thresholds, with the model's ``make latency-sweep``.
    * - R9
      - A missing via on one pixel's row pull-down leaves every row met, because its neighbours still pull that row.
      - Major
@@ -95,7 +95,7 @@ The first landed circuit was reviewed the same way, as netlists and single runs 
    * - V1
      - The buffer bench held every pixel at 1 nA. With every pixel at 10 nA the switching comparators load vth harder, and the margin was 57.2 degrees at ff_hot and 55.7 degrees at ff, 70 C, 1.62 V.
      - Major
-     - The second stage of the threshold buffer runs at 400 nA from repeated driver and load units, which moves its output pole above the lit array's Miller load. The lit margin is 67.6 degrees at ff, 70 C, 1.62 V.
+     - The second stage of the threshold buffer runs at 400 nA from repeated driver and load units, which moves its output pole above the lit array's Miller load. The lit margin is 64.64 degrees at ff, 70 C, 1.62 V (CI run of 174de44).
      - ``buffer`` bench at both array loads, each printed as ``phase_margin_deg`` and held by ``phase_margin``. Project row ``phase_margin_low_supply`` (at least 60 degrees) at ff_hot with vdd = 1.62.
    * - V2
      - The trim search picks code 4 at ss with low-resistance poly and 22 at ff with high-resistance poly, and 30 mismatch seeds spread the code by about 11 either way, so parts at the crossings run off the trim range.
@@ -146,7 +146,7 @@ A second reading of the plan and the specification, with no simulation, found on
 Review of the landed macro
 --------------------------
 
-The macro with the drawn array was read again (netlists, layout script, model bench and RTL), with short runs on transistors with the array extracted, and the plan for its repairs was then worked through by cases. The cases below are those that the release and power-up work covers.
+The macro with the drawn array was read again (netlists, layout script, model bench and RTL), with short runs on transistors with the array extracted, and the plan for its repairs was then worked through by cases. The cases below are those covered so far: W1, W2, W4, Q1 and Q4 by the release and power-up work, and W3, W5 and Q3 by the model and its records. Q2 concerns the faults once the bias generator is drawn and is taken up with that drawing.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,18 @@ The macro with the drawn array was read again (netlists, layout script, model be
      - Major
      - The release bench runs each corner at its own production code and grades its edges against that corner's trip current (1.25 and 1.9 times).
      - ``release`` rows at each corner, with ``trim_code`` and ``trip_na`` set from the trip bench.
+   * - W3
+     - The model bench fitted the anode capacitance, the DAC unit and the buffer offset from a whole-macro charging run of spot 5 at 10 nA, the transient that it then compared, so about three quarters of the 5.24 us latency at tt agreed by construction. Off that point the model's 10.0 us at 5 nA stood against 8.89 us in an older integration record.
+     - Major
+     - Each parameter is fitted on its own block's run at the corner: the DAC and buffer at their operating point, the anode capacitance from one lit pixel of the extracted array with vth from a source, the comparator from anode ramps at 0.1 and 0.02 V/us, and the lines from their own run. The model is then compared at 10, 5 and 4 nA.
+     - ``model`` bench at every corner, locked row ``model_agreement`` at 10 nA and project rows ``model_agreement_5na`` and ``model_agreement_4na``, at most 20%. Single runs on a clean clone of b0a2d73 read 0.11 to 3.42%.
+   * - W5
+     - ``signoff/pending`` held a row that called the label "met on the schematic" a tool fault, though signoff labels so any row whose bench holds a block with no layout, and the frame bench holds four. The integration record dated from trim code 13 and the schematic array, and the review table quoted a phase margin and trip spread that CI no longer gave.
+     - Minor
+     - The row is removed, and the README's results text says why every whole-macro row reads "on the schematic". ``make integration`` ran again on a clean clone of c54cab4. R5 and V1 quote the records and CI run they come from, and the README lists each record made with local changes or before the current design.
+     - ``signoff/pending``, which CI prints, and the run line at the head of each record.
+   * - Q3
+     - A model comparison at 3 nA cannot run at ss_cold, where the spot needs about 16.9 us to reach vth and switch, and the frame ends 14.7 us after reset release.
+     - Major
+     - The model is compared at 5 and 4 nA, no dimmer. At ss_cold and 4 nA the lines rise 14.0 us after release, inside the frame's run.
+     - ``model`` bench prints the model's and the frame's latency at each of the three lights at every corner.

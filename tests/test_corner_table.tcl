@@ -59,8 +59,9 @@ set rows [corners::rows $specs {frame {schematic, extracted array}} $values]
 set first [lindex $rows 0]
 report "latency worst at each corner" [expr {[lrange $first 2 4] eq {5.244 6.171 {not run}}}] "got $first"
 report "latency source" [expr {[lindex $first end] eq "schematic, extracted array"}] "got $first"
+report "latency named before its text" [expr {[lindex $first 0] eq "``latency``: reset release to valid lines"}] "got $first"
 set second [lindex $rows 1]
-report "trip nearer a limit, and marked stretch" [expr {[lindex $second 2] == 1.55 && [string match "*(stretch)" [lindex $second 0]]}] "got $second"
+report "trip nearer a limit, and marked stretch" [expr {[lindex $second 2] == 1.55 && [lindex $second 0] eq "``trip`` (stretch)"}] "got $second"
 report "trip limits" [expr {[lindex $second 1] eq "at least 0.6, at most 1.6"}] "got $second"
 fails "missing configuration" {corners::read_config /nonexistent/none.toml $root} "*cannot read*"
 fails "garbled line" {corners::blocks "\[\[spec\]\]\nname: latency\n" spec} "*cannot read the line*"

@@ -193,7 +193,7 @@ proc corners::rows {specs sources values} {
             }]
             lappend cells [expr {[llength $found] ? [format %.4g [worst $found $minimum $maximum]] : "not run"}]
         }
-        set about [expr {[dict exists $spec about] ? [dict get $spec about] : $name}]
+        set about "``$name``[expr {[dict exists $spec about] ? ": [dict get $spec about]" : ""}]"
         if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
             append about " (stretch)"
         }

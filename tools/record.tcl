@@ -11,6 +11,16 @@ proc record::commit {} {
     return $commit
 }
 
+# Name the commit a long run started from, and the tree at its end if that
+# differs, because commits made while it runs would otherwise be named
+proc record::run_commit {start} {
+    set now [commit]
+    if {$now ne $start} {
+        return "$start (the tree was at $now when the table was written)"
+    }
+    return $start
+}
+
 # Say what the whole-macro benches simulate
 proc record::netlist {root} {
     set handle [open [file join $root signoff gaspix.toml] r]

@@ -49,7 +49,7 @@ Because the replica follows the same diode law as every pixel, a pixel trips whe
 | por | output | power-on reset, high until the bias has settled after a fast supply ramp, and on a slow ramp until the supply reaches 1.17 to 1.42 V |
 | ready | output | low while `por` or `trim_test` is high and for 17 to 25 us after both fall, until pd_ref has settled, which holds the centroid logic clear |
 
-The trimmed threshold holds in continuous mode, where `pix_rst` stays low and every anode settles at its own Voc. In integration mode a pixel fires only if it reaches vth before capture, so its effective threshold is about C x vth / t. The frames in `doc/integration_threshold.rst` find a spot at 5 nA at every corner and at 3 nA only when hot.
+The trimmed threshold holds in continuous mode, where `pix_rst` stays low and every anode settles at its own Voc. In integration mode a pixel fires only if it reaches vth before capture, so its effective threshold is about C x vth / t. The frames in `doc/integration_threshold.rst` (`make integration` on a clean clone of c54cab4) find a spot at 5 nA at every corner, at 4 nA at tt and ff_hot, and at 3 nA only when hot.
 
 ## Results
 
@@ -142,15 +142,24 @@ The planted dead start-up and the layout fault's map runs set the time of the fa
 
 `model/gaspix_model.sv` is a real-number model of the macro in Icarus. Each anode integrates its photocurrent on the photodiode's 100 fF plus the pixel's own capacitance and settles at its open-circuit voltage by the photodiode law with its temperature terms. The replica sets vth from the trimmed current the same way, with the buffer's offset added. Each comparator switches after a time that falls with overdrive as tanh, each line adds its receiver's delay, and the centroid RTL is instantiated as it is.
 
-The model bench (`benches/model.tcl`, bench `model`) fits the model's parameters at each corner from three short runs of the macro, with the blocks as schematics and the pixel array extracted. A charging run gives the DAC's unit current, the buffer's offset and the anode capacitance, two steps of one anode past vth by 100 mV and 20 mV give the comparator's time and its linear range, and a line run gives the receiver's delays. The bench then runs the model and the transistor frame at spot 5 and prints `latency_error_pct`. The model's defaults are the fit at tt.
+The model bench (`benches/model.tcl`, bench `model`) fits the model's parameters at each corner from runs of the blocks that set them, and then compares the model with the transistor frame at lights that no fit uses.
 
-| Corner | I_unit (pA) | C_pixel (fF) | Comparator time (ns) | Linear range (mV) | Line assert, release (ns) | Model latency (us) | Frame latency (us) | Error (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 21.77 | 10.19 | 912 | 50.9 | 2.6, 183 | 5.42 | 5.244 | 3.36 |
-| ss_cold | 18.58 | 8.85 | 1104 | 51.6 | 2.6, 205 | 6.38 | 6.171 | 3.39 |
-| ff_hot | 27.08 | 13.75 | 736 | 49.3 | 3.2, 159 | 4.05 | 3.886 | 4.22 |
+| Parameter | Block run |
+|---|---|
+| I_unit, buffer offset | operating point of the bias generator, the DAC at code 14 into the replica photodiode, and the threshold buffer (`benches/model_line.sp`) |
+| C_pixel | the extracted pixel array with its bias generator and line receivers, vth from a source at the buffer's level, one pixel lit at 7 nA from reset release (`benches/model_array.sp`) |
+| comparator time and linear range | the same run, two other anodes ramped through vth at 0.1 and 0.02 V/us, which bracket the anode's slope at 4 to 10 nA, timed to their comparator outputs |
+| line assert and release | one row and one column line with their wire and seven idle pull-downs, driven by a pull-down stepped to the comparator's high level |
 
-These figures come from single runs of `signoff sim signoff/gaspix.toml model --corner C` at commit efef089. The CI run of 43303d5 gave errors of 3.358, 3.389 and 4.22%. The same run at tt on a copy with `tests/faults/pixel_tail_half.patch` applied fitted a comparator time of 1726 ns, and the model's latency moved from 5.42 to 6.33 us against the frame's 6.011 us.
+The bench then runs the model and the transistor frame (`benches/frame.sp`, extracted array) at spot 5 lit at 10, 5 and 4 nA. It prints both latencies at each light, and `latency_error_pct`, `latency_error_5na_pct` and `latency_error_4na_pct`. The locked row `model_agreement` judges the 10 nA point, and the project rows `model_agreement_5na` and `model_agreement_4na` judge the other two, at most 20% each. No light dimmer than 4 nA is compared, because at 3 nA no spot line rises at ss_cold within the frame's 15.7 us run (page "Integration-mode threshold", commit c54cab4). The model's defaults are the fit at tt.
+
+| Corner | I_unit (pA) | Offset (mV) | C_pixel (fF) | Comparator time (ns) | Linear range (mV) | Line assert, release (ns) | Latency at 10, 5, 4 nA, model (us) | Latency at 10, 5, 4 nA, frame (us) | Error at 10, 5, 4 nA (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 21.77 | 0.229 | 10.09 | 694 | 46.4 | 2.59, 183 | 5.10, 9.60, 11.88 | 5.244, 9.70, 11.95 | 2.75, 1.03, 0.59 |
+| ss_cold | 18.58 | 0.247 | 8.56 | 785 | 50.2 | 2.64, 201 | 5.96, 11.17, 13.81 | 6.171, 11.37, 13.98 | 3.42, 1.74, 1.19 |
+| ff_hot | 27.08 | 0.206 | 14.20 | 616 | 36.9 | 3.06, 156 | 3.79, 7.12, 8.86 | 3.886, 7.18, 8.87 | 2.47, 0.88, 0.11 |
+
+These figures come from single runs of `signoff sim signoff/gaspix.toml model --corner C` on a clean clone of b0a2d73. No circuit has changed since. At ss_cold and 4 nA the lines rise 14.0 us after reset release, after the capture, so both the model and the frame read a code error of 42 there while their latencies agree. The same run at tt on a copy with `tests/faults/pixel_tail_half.patch` applied fitted a comparator time of 1183 ns, and the model's latency at 10 nA moved from 5.10 to 5.77 us against the frame's 6.03 us.
 
 ## Planted faults
 
@@ -221,15 +230,15 @@ Build everything from source, run the project's tests and run `signoff run` on e
 | `make trip-sweep` | the trip bench at tt from 0 to 70 C at 1.62 and 1.98 V on the schematic, trimmed at 27 C and 1.8 V, recorded in `doc/trip_sweep.rst` with `doc/trip_sweep.png` (16 runs two at a time, about 15 minutes on a shared machine, needs gnuplot) |
 | `make trip-seeds` | the trip bench over 30 mismatch seeds at ss_cold, 0 C, 1.62 V, ff_hot, 70 C, 1.98 V, and the crossings ss_low_passives, 0 C, 1.62 V and ff_high_passives, 70 C, 1.62 V, three jobs at a time (`SEED_JOBS`), recorded in `doc/trip_seeds.rst` (about 80 minutes at three jobs) |
 
-Three records were made in a tree with local changes, and none was made again since, so each describes the design of an earlier commit. The local changes are read from the commit that holds the current version of each record, against the commit that the record names.
+Three records describe the design of an earlier commit. Two were made in a tree with local changes, and the third names the commit at the end of its run rather than at its start. The changes are read from the commit that holds the current version of each record, against the commit that the record names.
 
 | Record | Named commit | Committed in | Changes against the named commit |
 |---|---|---|---|
 | `doc/trip_sweep.rst` and the datasheet's trip against temperature | 2326dbb | 900eca1 | the record generators and the sun-sweep testbench, no circuit or bench that the trip sweep runs |
-| `doc/latency_sweep.rst` | 900eca1 | 31df8da | documents only |
+| `doc/crossings.rst` | 914f299 | 9a50d03 | none, but its runs started from c36b32c, ecf8365 or 914f299: ecf8365 lengthened the frame and step benches' fallback operating point to 100 us, which only a failed Newton solve uses, and 914f299 changed only notes |
 | `doc/trip_seeds.rst` | a1b81cf | 8af311c | the `por` delay cap from 7 by 7 to 8 by 8 um, which no DC solution of the trip bench sees, tools, documents and the pending list |
 
-All three come before the release timer and `ready`. The trip bench's DC solutions do not see the timer, and the latency sweep runs the model, whose release starts settled.
+All three come before the release timer and `ready`. The trip bench's DC solutions do not see the timer. The crossings' frame, step, startup, upset and DAC runs come from the bias generator before it, whose `por` then also held the logic clear. They are made again once the whole macro is drawn, because that changes every whole-macro netlist again.
 
 ## Verification
 
@@ -247,7 +256,7 @@ All three come before the release timer and `ready`. The trip bench's DC solutio
 | dac | `benches/dac.sp` | trim DAC at codes 0 and 31, and its settling after `por` from a cold start |
 | map | `benches/map.sp` | whole macro in continuous mode, one DC sweep that lights each pixel alone at 10 nA over 100 pA, in `signoff/pixel_array.toml` |
 | bias | `benches/bias.sp` | the startup fixture at an operating point at 1.62 and 1.98 V, each bias output's current over its design share of the DAC reference |
-| model | `benches/model.tcl` | charging, comparator-step and line runs of the macro that fit the model's parameters, then the model and the transistor frame at spot 5 |
+| model | `benches/model.tcl` | reference, array and line runs of the blocks that fit the model's parameters, then the model and the transistor frame at spot 5 lit at 10, 5 and 4 nA |
 | logic | `benches/logic_tb.sv`, `benches/logic_reset_tb.sv` | 283 self-checks of the centroid logic inside the model (every line alone, every spot, clipped spots, no sun, a lit array, captures while lines change, `rst_n`, `por` and `trim_test` sequences with the release wait), and the reset test |
 | flow | `flow/run.tcl` | the stock OpenROAD flow on `rtl/centroid.sv` for sky130hd at the slow and fast corners with a 5% derate, routing violations and setup and hold slack |
 | ready_edge | `benches/ready_edge.tcl` | the bias generator in its startup fixture driving the routed reset tree of the centroid logic from `ready` (`benches/reset_tree.sp`, written from `make flow` by `tools/reset_tree.tcl`), kit cells extracted from the kit's layout, 10 us and 1 ms ramps, transitions per edge, `ready`'s own rise and the release edges at the input cell and the flip-flops' reset pins |
