@@ -3,7 +3,7 @@ GASPIX sun-position macro
 
 GASPIX finds the sun spot on an 8 by 8 array of photovoltaic pixels and reports its centre in half-pixel steps. It is a hard macro on SKY130 for one supply of 1.62 to 1.98 V and 0 to 70 C. Each pixel compares the open-circuit voltage of its photodiode with that of a shielded replica photodiode that carries a trimmed reference current of 1 nA. Because both diodes follow the same law, a pixel trips when its photocurrent exceeds the reference current, whatever the temperature. A lit pixel pulls its row and column lines low, and on a capture strobe the centroid logic reports the first plus the last active row and column.
 
-Every figure names its source (the real-number model, the schematic or the extracted pixel array) and the run that made it. The sign-off figures come from the CI run of ``make check`` on a clean clone of commit 174de44 unless stated otherwise. Later commits changed no circuit and no bench other than the model bench: only a netlist comment, the model, tests, tools and documents.
+Every figure names its source (the real-number model, the schematic or the extracted pixel array) and the run that made it. The sign-off figures come from the CI run of ``make check`` on a clean clone of commit 174de44 unless stated otherwise. Later commits changed no circuit and no bench other than the model bench: only a netlist comment, the model, tests, tools and documents. The sign-off labels every whole-macro row "met on the schematic", because those benches hold four blocks that are not drawn yet (bias generator, trim DAC, threshold buffer and line receivers). The pixel array in them is simulated from its extracted layout, which is what "extracted array" means below.
 
 Block diagram
 -------------

@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - About 150 runs, 33 of them whole-macro transients, in 200 core-minutes.
      - Minor
      - Rows with the same bench and conditions share runs, and one whole-macro transient must stay under 4 core-minutes.
-     - One step run at ss_cold took 98 CPU-seconds before the first whole run (``signoff sim signoff/gaspix.toml step --corner ss_cold --at spot=5``, 5 ns print step), and the longest whole-macro transient, powerup at ss_cold, takes 103 CPU-seconds. The CI run at commit 5119102 took 5139 s, over the 30-minute aim. After the offset and map sweeps and the whole-macro runs were sped up (design notes), the CI run at commit 43303d5 took 1211 s and 84 CPU-minutes. The release bench's runs take 246 to 273 s each, over the 4 core-minute aim, because the 0.5 us captures through 205 us put about 1,640 edges into the run. The CI run at commit 174de44, with the release, slow-ramp and ready edge benches, took 1330 s and 99 CPU-minutes, and the README gives where its time goes.
+     - One step run at ss_cold took 98 CPU-seconds before the first whole run (``signoff sim signoff/gaspix.toml step --corner ss_cold --at spot=5``, 5 ns print step), and the longest whole-macro transient, powerup at ss_cold, takes 103 CPU-seconds. The CI run at commit 5119102 took 5139 s, over the 30-minute aim. After the offset and map sweeps and the whole-macro runs were sped up (design notes), the CI run at commit 43303d5 took 1211 s and 84 CPU-minutes. The release bench's runs take 246 to 273 s each, over the 4 core-minute aim, because the 0.5 us captures through 205 us put about 1,640 edges into the run. The CI run at commit 174de44, with the release, slow-ramp and ready edge benches, took 1330 s and 99 CPU-minutes. The CI run at commit 0112a16, with the model bench fitted on block runs, took 2044 s and 153 CPU-minutes on a machine that ran the same benches 1.2 to 1.9 times slower, so the budget is open again in ``signoff/pending``. The README gives where its time goes.
 
 Review of the first landed circuit
 ----------------------------------

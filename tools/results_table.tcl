@@ -10,7 +10,8 @@ if {[llength $argv] < 2} {
 }
 set run [lindex $argv 0]
 
-# Read the row names of a configuration's report in the table's order
+# Read the row names of a configuration's report, stretch rows included, in
+# the table's order
 proc row_names {report_path} {
     package require json
     if {![file readable $report_path]} {
@@ -19,13 +20,13 @@ proc row_names {report_path} {
     set handle [open $report_path r]
     set report [json::json2dict [read $handle]]
     close $handle
-    if {![dict exists $report checks spec items] || ![dict exists $report checks spec figures]} {
-        error "results: $report_path has no spec check with items and figures"
+    if {![dict exists $report checks spec figures]} {
+        error "results: $report_path has no spec check with figures"
     }
     set names {}
-    foreach item [dict get $report checks spec items] {
-        if {[dict exists $report checks spec figures spec.[dict get $item name]]} {
-            lappend names [dict get $item name]
+    foreach key [dict keys [dict get $report checks spec figures]] {
+        if {[regexp {^spec\.(.+)$} $key -> name]} {
+            lappend names $name
         }
     }
     return $names
