@@ -15,9 +15,9 @@ xbias vbp_pixel vbp_pullup ibias_buf ibias_dac por ready 0 vdd 0 bias_generator
 xtail_load vdd vbp_pixel vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=4 ad=18.27 as=18.27 pd=126.58 ps=126.58
 
 * buffer and DAC reference diodes
-* The DAC diode is its eight W=2 L=10 units as one device.
+* The DAC diode is its 63 W=1 L=4 reference units as one device.
 xbuffer_diode ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac_diode ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdac_diode ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=4 ad=18.27 as=18.27 pd=126.58 ps=126.58
 cpor por 0 5f
 cready ready 0 5f
 

@@ -401,7 +401,10 @@ Records named the tree at their end
    ``tools/crossings.tcl``, ``tools/frame_seeds.tcl`` and ``tools/trip_seeds.tcl`` read the commit when they wrote their page, about an hour after the runs started, so ``doc/crossings.rst`` names 914f299 although its runs may have started from c36b32c or ecf8365. Each tool now reads the commit before its first run and adds the tree's commit at the end when that differs.
 
 Second record of one clone marked with local changes
-   ``make sun-sweep`` run after ``make latency-sweep`` in the same clone named its commit "with local changes", because the first record's new page was still uncommitted there. Each record was then made in a clone of its own.
+   ``make sun-sweep`` run after ``make latency-sweep`` in the same clone named its commit "with local changes", because the first record's new page was still uncommitted there. That page was thrown away. The committed ``doc/sun_sweep.rst`` was made again on a clean clone of 4374921 and names that commit with no local changes.
 
 CI over its budget on a slower machine
    The CI run of 0112a16 took 2044 s and 153 CPU-minutes against 30 minutes and 120 CPU-minutes. Every bench that it shares with the CI run of 174de44 took 1.2 to 1.9 times as long (trip 2239 against 1204 run-seconds, release 1220 against 779, offset 754 against 611), and run alone afterwards the step bench at tt took 29.5 s against 24 s and the release bench at tt 307 s against 278 to 306 s, so the machine, loaded by eight runs at once, ran slower than before. The model bench's new runs add about 35 s a corner. No bench was cut for this run, and the item stays open in ``signoff/pending``. The trip bench's trim search takes about 56 of each run's 150 s, but most of that is the macro's operating point: its deck from the tt run of that CI took 55 s stepping every fourth code against 64 s for all 32, so fewer codes would not help. The release bench's 1,640 capture edges and the trip bench's operating points are the largest parts left to cut.
+
+Stale DAC diode in the offset and model array fixtures
+   The offset bench loaded the bias generator's ibias_dac output with "eight W=2 L=10 units as one device" (W=16 L=10), the reference diode of a DAC that was rebuilt long ago, and the new model array fixture copied it. The DAC's reference diode is 63 W=1 L=4 units, so the fixtures held ibias_dac at the wrong voltage. Both now load it with one W=63 L=4 device.
