@@ -123,7 +123,7 @@ Latency runs from ``pix_rst`` falling through vdd/2 to the last of the spot's ro
 
 The page "Latency against photocurrent" has every point. Note that only the photodiode law follows the temperature in the model, while its comparator and line timing stay at the typical fit.
 
-The model's parameters are fitted at each corner on runs of the blocks that set them, and the model is then compared with the transistor frame (extracted array) at spot 5, at 10 nA and at 5 and 4 nA, which no fit uses. The two latencies agree within 3.5% everywhere (single runs of ``signoff sim signoff/gaspix.toml model`` on a clean clone of b0a2d73).
+The model's parameters are fitted at each corner on runs of the blocks that set them, and the model is then compared with the transistor frame (extracted array) at spot 5, at 10 nA and at 5 and 4 nA, which no fit uses. The two latencies agree within 3.5% everywhere (model bench in the CI run of dd5269b, which gives the same latencies as the single runs on a clean clone of b0a2d73).
 
 .. list-table:: Model against the transistor frame, spot 5
    :header-rows: 1

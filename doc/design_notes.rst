@@ -407,4 +407,4 @@ CI over its budget on a slower machine
    The CI run of 0112a16 took 2044 s and 153 CPU-minutes against 30 minutes and 120 CPU-minutes. Every bench that it shares with the CI run of 174de44 took 1.2 to 1.9 times as long (trip 2239 against 1204 run-seconds, release 1220 against 779, offset 754 against 611), and run alone afterwards the step bench at tt took 29.5 s against 24 s and the release bench at tt 307 s against 278 to 306 s, so the machine, loaded by eight runs at once, ran slower than before. The model bench's new runs add about 35 s a corner. No bench was cut for this run, and the item stays open in ``signoff/pending``. The trip bench's trim search takes about 56 of each run's 150 s, but most of that is the macro's operating point: its deck from the tt run of that CI took 55 s stepping every fourth code against 64 s for all 32, so fewer codes would not help. The release bench's 1,640 capture edges and the trip bench's operating points are the largest parts left to cut.
 
 Stale DAC diode in the offset and model array fixtures
-   The offset bench loaded the bias generator's ibias_dac output with "eight W=2 L=10 units as one device" (W=16 L=10), the reference diode of a DAC that was rebuilt long ago, and the new model array fixture copied it. The DAC's reference diode is 63 W=1 L=4 units, so the fixtures held ibias_dac at the wrong voltage. Both now load it with one W=63 L=4 device.
+   The offset bench loaded the bias generator's ibias_dac output with "eight W=2 L=10 units as one device" (W=16 L=10), the reference diode of a DAC that was rebuilt long ago, and the new model array fixture copied it. The DAC's reference diode is 63 W=1 L=4 units, so the fixtures held ibias_dac at the wrong voltage. Both now load it with one W=63 L=4 device. Run on the tree with that change, the offset row read the same sigmas as before to four digits (5.409, 5.519 and 5.220 mV at tt, ss_cold and ff_hot), and the model bench the same latencies, with only the fitted line release time moving by up to 2% (183.6, 205.2 and 158.4 ns).
