@@ -10,7 +10,7 @@ SPOT ?= 5
 CORNER ?= tt
 SEED_JOBS ?= 3
 
-.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings logic sun-sweep latency-sweep trip-sweep powerup-slow clean
+.PHONY: all netlist rtl layout layout-png generated check tests signoff frame integration trip-seeds frame-seeds crossings logic sun-sweep latency-sweep trip-sweep powerup-slow offset-seeds clean
 
 all: netlist rtl layout
 
@@ -78,6 +78,7 @@ tests: all generated build/rtl/centroid_tb.vvp
 	tclsh tests/test_bias.tcl
 	tclsh tests/test_edges.tcl
 	tclsh tests/test_release.tcl
+	tclsh tests/test_offset_seeds.tcl
 
 # Run the sign-off on every configuration
 signoff: all
@@ -109,6 +110,10 @@ integration: all
 # Trip bench over 30 mismatch seeds at four corners, recorded in doc/trip_seeds.rst
 trip-seeds: all
 	tclsh tools/trip_seeds.tcl 30 $(SEED_JOBS)
+
+# Offset bench over 100 mismatch seeds at each corner, recorded in doc/offset_seeds.rst
+offset-seeds: all
+	tclsh tools/offset_seeds.tcl 100 $$(nproc)
 
 # Frames at spots 5 and 10 over 10 mismatch seeds at the cold and hot ends, recorded in doc/frame_seeds.rst
 frame-seeds: all
