@@ -95,6 +95,15 @@ xidle_pulldowns14 idle_n14 0 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744
 * point of some samples to gmin stepping in the HSPICE mode.
 .options rshunt=1e12 klu
 
+* Keep one event-driven instance in the deck, on a node of its own
+* In the HSPICE compatibility mode ngspice solves every point of a DC sweep of
+* a purely analog circuit afresh, from the junction guess. With an
+* event-driven instance present it starts each point from the last one. The
+* bridge's input loads nothing.
+vsolver solver 0 0
+asolver [solver] [solver_digital] solver_bridge
+.model solver_bridge adc_bridge(in_low=0.5 in_high=1.0)
+
 .control
 set num_threads=1
 save v(pd) v(vth) v(row_n) v(vdd)
