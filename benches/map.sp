@@ -31,6 +31,16 @@ rreset reset_source pix_rst 1k
 * faster than Sparse.
 .options rshunt=1e12 klu
 
+* Keep one event-driven instance in the deck, on a node of its own
+* In the HSPICE compatibility mode ngspice solves every point of a DC sweep of
+* a purely analog circuit afresh, from the junction guess through gmin
+* stepping, which cost about 6 s a point at ss_cold. With an event-driven
+* instance present it starts each point from the last one and solves afresh
+* only when that fails. The bridge's input loads nothing.
+vsolver solver 0 0
+asolver [solver] [solver_digital] solver_bridge
+.model solver_bridge adc_bridge(in_low=0.5 in_high=1.0)
+
 .control
 set num_threads=1
 save row_hit0 row_hit1 row_hit2 row_hit3 row_hit4 row_hit5 row_hit6 row_hit7

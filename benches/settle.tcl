@@ -38,6 +38,7 @@ if {[catch {
     foreach name [lrange $names 1 end] {
         if {[catch {measure::settle_time $times [dict get $table $name] 0.02 [dict get $live $name]} time]} {
             puts stderr "settle: $name never reached its live state: $time"
+            puts stderr [format "settle: the record ends at %.4g us" [expr {[lindex $times end] * 1e6}]]
             set settled [lindex $times end]
             break
         }

@@ -16,6 +16,12 @@
 * core never starts and the run crawls through leakage
 .options klu
 .tran 10n {(ramp_us+120)*1u} 0 {0.1u+ramp_us*0.9n}
+.csparam failed_after = {(ramp_us+20)*1u}
+
+* Read the elapsed time in seconds as a node voltage for the stop below
+* A stop on the time vector itself puts a breakpoint there, which moves every
+* later time step and the figures of a working part with them.
+velapsed elapsed 0 pwl(0 0 1 1)
 
 .control
 set num_threads=1
@@ -23,10 +29,20 @@ set num_threads=1
 * Solve the live state at the final supply
 op
 print i(vpixel) i(vpullup) i(vbuf) i(vdac) > startup_live.txt
+
+* Stop a run whose pixel bias is off its live value by a factor of 2 or more
+* later than 20 us after the ramp ends. Such a run has already missed the 20 us
+* settle limits, and with the core dead the bias sits at leakage or at the rail
+* and the run crawls to the end of its record.
+let low_level = i(vpixel) / 2
+let high_level = i(vpixel) * 2
+stop when v(elapsed) > $&failed_after when i(vpixel) < $&low_level
+stop when v(elapsed) > $&failed_after when i(vpixel) > $&high_level
 destroy all
 
-save i(vpixel) i(vpullup) i(vbuf) i(vdac) i(vsupply) i(vbias) v(por) v(vdd)
+save i(vpixel) i(vpullup) i(vbuf) i(vdac) i(vsupply) i(vbias) v(por) v(vdd) v(elapsed)
 run
+delete all
 
 * Write currents and por for the settling script
 set wr_singlescale

@@ -146,6 +146,11 @@ lassign [run_settle high_por $fast 10 200e-6] code output
 report "por that never falls prints no por figures" \
     [expr {$code == 0 && [figure $output por_margin_us] eq "nan" && [string match "*never falls*" $output]
            && [figure $output settle_us] < 20}] $output
+set stopped [lmap row [exponential 0 4e-6 1.0 0.0 30e-6 0.1e-6] {list [lindex $row 0] 1000.0}]
+lassign [run_settle stopped $stopped 10 200e-6] code output
+report "bias far off in a record stopped at 30 us gives the record end" \
+    [expr {$code == 0 && abs([figure $output settle_us] - 30) < 0.01 && abs([figure $output settle_after_ramp_us] - 20) < 0.01
+           && [string match "*record ends at 30 us*" $output] && [figure $output por_margin_us] eq "nan"}] $output
 lassign [run_settle off_live $fast 10 60e-6 11e-9] code output
 report "bias ending 10% off its live state reads as never settled" \
     [expr {$code == 0 && [figure $output settle_us] == 120 && [string match "*never reached its live state*" $output]}] $output
