@@ -54,7 +54,10 @@ vcapture capture_source 0 pulse(0 {vdd} {first_capture} 2n 2n {0.5u - 2n} {perio
 rcapture capture_source capture 1k
 
 * KLU factors the macro's matrix about four times faster than Sparse
-.options klu
+* ngspice cuts trtol from 7 to 1 wherever XSPICE devices are present, here the
+* logic's bridges, and that held every analog node to a sevenfold tighter
+* truncation error. Keep the default for the analog nodes.
+.options klu xtrtol=7
 
 .control
 set num_threads=1

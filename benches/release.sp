@@ -39,22 +39,38 @@ GASPIX release: the logic is held clear until the threshold settles after por an
 * 0.7 times must read dark from each release on.
 .param graded_ring = {0.7*trip_na*1n}
 
-* Timing. por falls about 81, 95 and 108 us after t = 0 at ff_hot, tt and ss_cold,
-* and ready rises about 17, 21 and 25 us later, so the latest first release is near
-* 133 us. trim_test rises at 150 us at every corner, 15 us or more after that, stays
-* high 10 us, and the run ends 20 us after the latest expected second release near
-* 185 us. Captures rise 0.1 us into each 0.5 us period and fall 0.25 us later, and
-* the script reads each 0.1 us after its fall, so trim_test rises between a read
-* (149.95 us) and the next rising edge (150.1 us). The script measures every edge.
+* Captures rise 0.25 us into each 0.5 us period and fall at its end
 .param ramp = 10u
 .param period = 0.5u
-.param capture_delay = 0.1u
 .param capture_high = 0.25u
-.param test_rise = 150u
+.param capture_edge = 2n
 .param test_high = 10u
-.param stop = 205u
 .param max_step = 100n
-.csparam stop = {stop}
+
+* Sequence timing, counted in the run from the measured edges of por, ready and trim_test
+* trim_test rises once the logic has run released for released_hold and no sooner than
+* settle_cover after por falls, so that a release at por's fall is read through the
+* threshold's dip. The run ends by the same rule after trim_test falls.
+* trim_test rises no sooner than test_floor and the run ends no sooner than stop_floor,
+* so the logic is read released for 17 to 52 us after the first release and 20 to
+* 28 us after the second at the three corners.
+.param released_hold = 12u
+.param settle_cover = 30u
+.param test_floor = 150u
+.param stop_floor = 205u
+.param ready_limit = 60u
+.param por_rise_limit = 50u
+.param run_limit = 400u
+.csparam period = {period}
+.csparam capture_lead = {period - capture_high}
+.csparam test_high = {test_high}
+.csparam released_hold = {released_hold}
+.csparam settle_cover = {settle_cover}
+.csparam test_floor = {test_floor}
+.csparam stop_floor = {stop_floor}
+.csparam ready_limit = {ready_limit}
+.csparam por_rise_limit = {por_rise_limit}
+.csparam run_limit = {run_limit}
 .csparam max_step = {max_step}
 
 * supply ramps from 0
@@ -70,24 +86,105 @@ rreset reset_source pix_rst 1k
 * rst_n tied to the supply, with no supervisor
 rrst_n vdd rst_n 1k
 
-* Capture high about 0.25 us every 0.5 us for the whole run
-vcapture capture_source 0 pulse(0 {vdd} {capture_delay} 2n 2n {capture_high - 2n} {period})
+* capture through 1 k with 2 ns edges
+* The square generator marks its corners as temporary breakpoints, which ngspice
+* steps onto without the tenfold step cut that follows each corner of a pulse source.
+vcapture_rate capture_rate 0 0
+acapture %v(capture_rate) %v(capture_source) capture_clock
+.model capture_clock square(cntl_array=[0 1] freq_array=[{1/period} {1/period}]
++ out_low=0 out_high={vdd} duty_cycle={capture_high/period}
++ rise_time={capture_edge} fall_time={capture_edge})
 rcapture capture_source capture 1k
 
-* trim_test high for 10 us from test_rise, through 1 k with 2 ns edges
+* trim_test, placed by the control block once ready has risen after por
 * macro.sp holds trim_test through its 1 k to vtrim_test at trim_test_level = 0, so a
 * current of vdd / 1 k into the pin is the Norton form of a vdd pulse through that 1 k.
-itrim_test 0 trim_test pulse(0 {vdd / 1k} {test_rise} 2n 2n {test_high - 2n} {2 * stop})
+itrim_test 0 trim_test pwl(0 0 1 0)
 
 * KLU factors the macro's matrix about four times faster than Sparse
-.options klu
+* ngspice cuts trtol from 7 to 1 wherever XSPICE devices are present, here the
+* logic's bridges and the capture generator, and that held every analog node to
+* a sevenfold tighter truncation error. Keep the default for the analog nodes.
+.options klu xtrtol=7
 
 .control
 set num_threads=1
 save vdd por ready trim_test capture valid no_sun
 + row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0
 + pd_ref xtop.vth row_hit2 row_hit4 col_hit3 col_hit5 pd19 pd20 pd27 pd28 pd29 pd36
-tran 50n $&stop 0 $&max_step
+
+* Drop the 5 fF logic input load on capture
+* With it, the current into that load through 1 k held the step under 1 ns for about
+* 15 steps after every capture edge. The time constant is 5 ps and no block sees capture.
+alter cload_capture 0
+
+let half = supply_voltage / 2
+
+* Run until por has risen
+stop when v(por) > $&half
+stop when time = $&por_rise_limit
+tran 50n $&run_limit 0 $&max_step
+delete all
+
+* Run until por falls
+stop when v(por) < $&half
+resume
+let por_fall = time[length(time) - 1]
+delete all
+
+* Run until ready rises, or for ready_limit
+stop when v(ready) > $&half
+let limit = por_fall + ready_limit
+stop when time = $&limit
+resume
+let ready_rise = time[length(time) - 1]
+delete all
+
+* Place trim_test between a read and the next rising capture edge
+let earliest = ready_rise + released_hold
+if earliest lt por_fall + settle_cover
+  let earliest = por_fall + settle_cover
+end
+if earliest lt test_floor
+  let earliest = test_floor
+end
+let test_rise = capture_lead / 2 + period * ceil((earliest - capture_lead / 2) / period)
+let test_top = test_rise + 2n
+let test_fall = test_rise + test_high
+let test_bottom = test_fall + 2n
+let test_current = supply_voltage / 1k
+alter @itrim_test[pwl] = [ 0 0 $&test_rise 0 $&test_top $&test_current $&test_fall $&test_current $&test_bottom 0 ]
+
+* Set a breakpoint on every corner of trim_test, because ngspice sets none for a source altered in a run
+stop when time = $&test_rise
+stop when time = $&test_top
+stop when time = $&test_fall
+delete all
+stop when time = $&test_bottom
+resume
+delete all
+
+* Run until ready rises again, or for ready_limit
+stop when v(ready) > $&half
+let limit = test_bottom + ready_limit
+stop when time = $&limit
+resume
+let second_rise = time[length(time) - 1]
+delete all
+
+* Run on by the same rule as before trim_test
+let run_end = second_rise + released_hold
+if run_end lt test_bottom + settle_cover
+  let run_end = test_bottom + settle_cover
+end
+if run_end lt stop_floor
+  let run_end = stop_floor
+end
+stop when time = $&run_end
+resume
+let points = length(time)
+echo release: por falls near $&por_fall, ready rises near $&ready_rise, trim_test rises at $&test_rise
+echo release: ready rises again near $&second_rise, the run ends at $&run_end after $&points points
 
 * The logic record for benches/release.tcl
 set wr_singlescale

@@ -2,9 +2,11 @@
 #
 # Reads release_record.txt in $SIGNOFF_DIR. Every edge is measured from the
 # record through half the supply at the end of the run: por's last fall, the
-# first rise of ready after it, the rise and fall of trim_test, and the next
-# rise of ready. Each capture is read a fixed time after its falling edge and
-# belongs to the window in which it rose:
+# first rise of ready after por's rise before it, the rise and fall of
+# trim_test, and the next rise of ready. A ready that rises at por's fall, or
+# while por is still high, opens the released window there. Each capture is
+# read a fixed time after its falling edge and belongs to the window in which
+# it rose:
 #   held      from the start to ready's first rise, and from trim_test's rise
 #             to ready's second rise
 #   released  from each rise of ready on, while the capture is read before
@@ -48,6 +50,27 @@ proc release::crossing_after {times values level start direction} {
         set previous $value
     }
     return ""
+}
+
+# Return the last time before end at which a waveform crosses level in the
+# given direction, or an empty string
+proc release::crossing_before {times values level end direction} {
+    set found ""
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" &&
+            (($direction eq "rise" && $previous < $level && $value >= $level) ||
+             ($direction eq "fall" && $previous >= $level && $value < $level))} {
+            set crossing [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            if {$crossing >= $end} {
+                break
+            }
+            set found $crossing
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
 }
 
 # Return the index of the last point at or before t, for a time list in order
@@ -113,10 +136,15 @@ proc release::events {table half} {
     set ready [dict get $table v(ready)]
     set test [dict get $table v(trim_test)]
 
+    # Look for ready's release from por's rise on, so that a release at or before por's fall is judged
     set por_fall [measure::last_fall $times $por $half]
-    set ready_rise [crossing_after $times $ready $half $por_fall rise]
+    set por_rise [crossing_before $times $por $half $por_fall rise]
+    if {$por_rise eq ""} {
+        set por_rise [lindex $times 0]
+    }
+    set ready_rise [crossing_after $times $ready $half $por_rise rise]
     if {$ready_rise eq ""} {
-        error [format "release: ready never rises after por falls at %.4g us" [expr {$por_fall * 1e6}]]
+        error [format "release: ready never rises after por rises, and por falls at %.4g us" [expr {$por_fall * 1e6}]]
     }
     set test_rise [crossing_after $times $test $half [lindex $times 0] rise]
     if {$test_rise eq ""} {
@@ -257,7 +285,8 @@ proc release::figures {names table} {
         }
     }
     lappend figures captures_read [expr {[dict get $read released_por] + [dict get $read released_test]}] \
-        por_fall_us [expr {$por_fall * 1e6}] test_fall_us [expr {$test_fall * 1e6}]
+        por_fall_us [expr {$por_fall * 1e6}] test_fall_us [expr {$test_fall * 1e6}] \
+        test_after_por_us [expr {($test_rise - $por_fall) * 1e6}] end_after_test_us [expr {($end - $test_fall) * 1e6}]
     return $figures
 }
 

@@ -34,7 +34,16 @@ vcapture capture_source 0 pwl(0 0 {t_capture} 0 {t_capture + 2n} {vdd} {t_captur
 rcapture capture_source capture 1k
 
 * KLU factors the macro's matrix about four times faster than Sparse
-.options klu
+* ngspice cuts trtol from 7 to 1 wherever XSPICE devices are present, here the
+* logic's bridges, and that held every analog node to a sevenfold tighter
+* truncation error. Keep the default for the analog nodes.
+.options klu xtrtol=7
+
+* Start Newton near the bias core's live state
+* From zero Newton missed the operating point in 500 iterations and fell back
+* to gmin stepping. From here it converges in about 160 at tt; ss_cold still
+* falls back.
+.nodeset v(xtop.xbias.nbias)=0.48 v(xtop.xbias.pbias)=0.79
 
 .control
 set num_threads=1

@@ -57,6 +57,13 @@ report "no fall after the last" [expr {[release::crossing_after $times $wave 0.9
 report "no rise after the last" [expr {[release::crossing_after $times $wave 0.9 3.6 rise] eq ""}] \
     [release::crossing_after $times $wave 0.9 3.6 rise]
 
+puts "crossing_before"
+near "last rise before the end" [release::crossing_before $times $wave 0.9 5 rise] 3.5 1e-9
+near "last fall before a rise" [release::crossing_before $times $wave 0.9 4 fall] 1.5 1e-9
+near "last fall before the end" [release::crossing_before $times $wave 0.9 5 fall] 4.5 1e-9
+report "no rise before the first" [expr {[release::crossing_before $times $wave 0.9 3.5 rise] eq ""}] \
+    [release::crossing_before $times $wave 0.9 3.5 rise]
+
 puts "index_before"
 report "point at the time" [expr {[release::index_before $times 3] == 3}] [release::index_before $times 3]
 report "point before the time" [expr {[release::index_before $times 3.5] == 3}] [release::index_before $times 3.5]
@@ -96,6 +103,21 @@ lassign [run_script wrong_code] code output
 report "wrong code record prints" [expr {$code == 0}] $output
 expect_figures wrong_code $output {wrong_valid 1 no_sun 0 not_exact 1 held_flags 0
     first_exact_after_test_us 1.1 captures_read 7}
+
+# ready rises at por's fall: the captures read while the threshold settles count
+lassign [run_script early] code output
+report "early record prints" [expr {$code == 0}] $output
+expect_figures early $output {wrong_valid 1 no_sun 1 not_exact 2 held_flags 0 test_wait_us 1
+    first_exact_after_por_us 1.1 first_exact_after_test_us 1.1 captures_read 9 por_fall_us 1
+    test_after_por_us 3 end_after_test_us 2.5}
+set wait [dict get [printed $output] por_wait_us]
+report "early record waits 0 us" [expr {abs($wait) < 1e-6}] $wait
+
+# ready rises while por is still high
+lassign [run_script before_por] code output
+report "before_por record prints" [expr {$code == 0}] $output
+expect_figures before_por $output {wrong_valid 1 no_sun 2 not_exact 3 held_flags 0 por_wait_us -0.45
+    first_exact_after_por_us 1.1 captures_read 10}
 
 foreach {case pattern} {
     test_first "*trim_test rises at 1.5 us, before ready's first rise*"

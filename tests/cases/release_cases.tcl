@@ -179,6 +179,14 @@ write_case ready_glitch $reports ready {2.0e-6 3.0e-6 3.2e-6 4.05e-6 6.0e-6}
 # ready stays high through trim_test
 write_case ready_stays $reports ready {2.0e-6}
 
+# ready rises at por's fall, so the captures read while the threshold settles
+# count: no_sun, then a column code one half pixel short
+set early [dict merge $reports [dict create 2 {0 1 0 0} 3 {1 0 6 7}]]
+write_case early $early ready {1.0e-6 4.05e-6 6.0e-6}
+
+# ready rises while por is still high, after the ramp
+write_case before_por [dict merge $early [dict create 1 {0 1 0 0}]] ready {0.55e-6 4.05e-6 6.0e-6}
+
 # The clean record with one field garbled, as a cut write would leave it
 set handle [open tests/cases/release_clean.txt r]
 set lines [split [string trimright [read $handle] \n] \n]
