@@ -72,6 +72,8 @@ tests: all generated build/rtl/centroid_tb.vvp
 	tclsh tests/test_sun_sweep.tcl
 	tclsh tests/test_latency_sweep.tcl
 	tclsh tests/test_trip_sweep.tcl
+	tclsh tests/test_trip_check.tcl
+	tclsh tests/test_trip_bench.tcl
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_corner_table.tcl
@@ -107,9 +109,15 @@ integration: all
 	tclsh tools/integration_table.tcl "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')" \
 	  build/integration/tt.log build/integration/ss_cold.log build/integration/ff_hot.log
 
-# Trip bench over 30 mismatch seeds at four corners, recorded in doc/trip_seeds.rst
+# Trip array bench over 30 mismatch seeds at four corners, recorded in doc/trip_seeds.rst
 trip-seeds: all
 	tclsh tools/trip_seeds.tcl 30 $(SEED_JOBS)
+
+# Trip fixture against the 64-pixel array at the trip row's 12 points and the 3 trim points, recorded in doc/trip_check.rst
+.PHONY: trip-check
+TRIP_JOBS ?= 2
+trip-check: all
+	tclsh tools/trip_check.tcl $(TRIP_JOBS)
 
 # Offset bench over 100 mismatch seeds at each corner, recorded in doc/offset_seeds.rst
 offset-seeds: all

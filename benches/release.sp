@@ -15,11 +15,12 @@ GASPIX release: the logic is held clear until the threshold settles after por an
 .include ../build/xschem/gaspix.spice
 .include photodiode.sp
 
-* Production trim code and array-mean trip current of the corner, from each row's at.
-* The defaults are tt's. The figures are the trip bench's in the CI run of commit
-* 43303d5: the code that brings iref_test nearest 1 nA at 27 C and 1.8 V on the
-* corner's process, and the array-mean trip current at the corner's own temperature
-* and supply (tt 14 and 1.059 nA, ss_cold 16 and 0.951 nA, ff_hot 10 and 1.189 nA).
+* Production trim code and trip current of the corner, from each row's at.
+* The defaults are tt's. The figures are the trip bench's, on its one-pixel fixture in
+* signoff's simulator mode: the code that brings iref_test nearest 1 nA at 27 C and
+* 1.8 V on the corner's process, and the trip current at the corner's own
+* temperature and supply (tt 14 and 1.059 nA, ss_cold 16 and 0.9605 nA, ff_hot 11
+* and 1.203 nA).
 .param trim_code = 14
 .param trip_na = 1.059
 .param trim_test_level = 0
