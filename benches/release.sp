@@ -103,10 +103,10 @@ rcapture capture_source capture 1k
 itrim_test 0 trim_test pwl(0 0 1 0)
 
 * KLU factors the macro's matrix about four times faster than Sparse
-* ngspice cuts trtol from 7 to 1 wherever XSPICE devices are present, here the
-* logic's bridges and the capture generator, and that held every analog node to
-* a sevenfold tighter truncation error. Keep the default for the analog nodes.
-.options klu xtrtol=7
+* Keep the tight truncation tolerance that ngspice sets for XSPICE devices. With
+* xtrtol=7 a step across the altered trim_test edge was rejected after the logic
+* had moved on, and the co-simulation stopped on a time reversal.
+.options klu
 
 .control
 set num_threads=1
