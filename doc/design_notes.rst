@@ -406,5 +406,309 @@ Second record of one clone marked with local changes
 CI over its budget on a slower machine
    The CI run of 0112a16 took 2044 s and 153 CPU-minutes against 30 minutes and 120 CPU-minutes. Every bench that it shares with the CI run of 174de44 took 1.2 to 1.9 times as long (trip 2239 against 1204 run-seconds, release 1220 against 779, offset 754 against 611), and run alone afterwards the step bench at tt took 29.5 s against 24 s and the release bench at tt 307 s against 278 to 306 s, so the machine, loaded by eight runs at once, ran slower than before. The model bench's new runs add about 35 s a corner. No bench was cut for this run, and the item stays open in ``signoff/pending``. The trip bench's trim search takes about 56 of each run's 150 s, but most of that is the macro's operating point: its deck from the tt run of that CI took 55 s stepping every fourth code against 64 s for all 32, so fewer codes would not help. The release bench's 1,640 capture edges and the trip bench's operating points are the largest parts left to cut.
 
+   The parts of that run, each the sum of its single-threaded runs timed from its first file to its last, and the time each held the sign-off:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - Runs
+        - Run-seconds
+        - Wall seconds
+      * - ``signoff/gaspix.toml``, rows
+        - 194
+        - 7125
+        - 958
+      * - of which trip
+        - 15
+        - 2239
+        -
+      * - of which release (one run at each corner)
+        - 3
+        - 1220
+        -
+      * - of which offset (30 seeds at each corner)
+        - 90
+        - 754
+        -
+      * - of which powerup (with the 5 ms ramp at tt)
+        - 7
+        - 720
+        -
+      * - of which step
+        - 27
+        - 626
+        -
+      * - of which ready_edge
+        - 6
+        - 525
+        -
+      * - of which model
+        - 3
+        - 393
+        -
+      * - of which frame, startup and the other benches
+        - 43
+        - 648
+        -
+      * - ``signoff/gaspix.toml``, three planted faults
+        - 10
+        - 517
+        - 350
+      * - ``signoff/pixel_array.toml``, DRC, LVS and extraction
+        -
+        -
+        - 28
+      * - ``signoff/pixel_array.toml``, pixel map
+        - 3
+        - 754
+        - 349
+      * - ``signoff/pixel_array.toml``, two planted faults
+        - 3
+        - 742
+        - 382
+
 Stale DAC diode in the offset and model array fixtures
    The offset bench loaded the bias generator's ibias_dac output with "eight W=2 L=10 units as one device" (W=16 L=10), the reference diode of a DAC that was rebuilt long ago, and the new model array fixture copied it. The DAC's reference diode is 63 W=1 L=4 units, so the fixtures held ibias_dac at the wrong voltage. Both now load it with one W=63 L=4 device. Run on the tree with that change, the offset row read the same sigmas as before to four digits (5.409, 5.519 and 5.220 mV at tt, ss_cold and ff_hot), and the model bench the same latencies, with only the fitted line release time moving by up to 2% (183.6, 205.2 and 158.4 ns).
+
+Sign-off at a lower cost
+------------------------
+
+The entries below come from cutting the sign-off from about 2040 s and 150 to 170 CPU-minutes on 8 cores to its budget. Each change keeps its rows' names, limits, corners and at-points, except the release rows' trim codes and trip currents, which follow the trip bench. Unless an entry says otherwise, its seconds were measured on this machine while other runs shared it, so they compare runs made side by side and not with CI.
+
+Trip bench too slow for CI and outside signoff's mode
+   The CI run spent 2239 run-seconds on the 15 runs of ``trip``: a trim search on the whole macro and a DC sweep of one light mirrored into all 64 extracted pixels, in ngspice without signoff's HSPICE mode (the bench copied signoff's init less its ``ngbehavior`` line). The 64 trip points agreed to 1e-7%, so one pixel says what the array says. ``trip`` now runs in signoff's own mode (``ngbehavior=hsa``) on a fixture: the trim search on the bias generator and the trim DAC alone, with the buffer's bias diode on ``ibias_buf`` and the tester's pin at 0.36 V through 10 k, then the light on one pixel in a fixture of the bias generator, the DAC into the replica photodiode, the threshold buffer, the pixel's row and column lines with their receivers and the other pixels' pull-downs, and the other 63 tails, vth inputs and mirrors as wide load devices. The pixel is the drawn pixel x_r0_c0, cut at run time from the extracted array that signoff supplies in ``$SIGNOFF_NETLIST`` (14 devices with their extracted junctions and 38 coupling capacitors, a capacitor to another pixel's net taken to vss). The remaining 372 fF on vth from the extraction is one capacitor. Under ``--schematic`` the fixture holds the schematic pixel. The whole-macro bench became ``trip_array`` (``benches/trip_array.toml``, outside ``signoff/``).
+
+   Figures, extracted pixel, schematics of the other blocks, signoff's mode, ``signoff sim signoff/gaspix.toml trip --corner C --at temp=T --at vdd=V`` as run by ``make trip-check`` (TRIP_JOBS=2) from commit 0de53e7 with local changes:
+
+   ========  =====  ======  ====  =========  ===========
+   corner    temp   vdd     code  iref_test  trip (nA)
+   ========  =====  ======  ====  =========  ===========
+   tt        27     1.8     14    1.001      1.059
+   tt        0      1.62    14    1.001      0.9611
+   tt        70     1.62    14    1.001      1.146
+   tt        0      1.98    14    1.001      1.011
+   tt        70     1.98    14    1.001      1.195
+   ss_cold   27     1.8     16    1.001      1.056
+   ss_cold   0      1.62    16    1.001      0.9605
+   ss_cold   70     1.62    16    1.001      1.140
+   ss_cold   0      1.98    16    1.001      1.010
+   ss_cold   70     1.98    16    1.001      1.188
+   ff_hot    27     1.8     11    1.001      1.063
+   ff_hot    0      1.62    11    1.001      0.9627
+   ff_hot    70     1.62    11    1.001      1.154
+   ff_hot    0      1.98    11    1.001      1.013
+   ff_hot    70     1.98    11    1.001      1.203
+   ========  =====  ======  ====  =========  ===========
+
+   At each corner's own supply and temperature the new bench gives tt (27 C, 1.8 V) code 14 and 1.059 nA, ss_cold (0 C, 1.62 V) code 16 and 0.9605 nA, and ff_hot (70 C, 1.98 V) code 11 and 1.203 nA. The CI run outside the mode gave code 14 and 1.059, code 16 and 0.951, and code 10 and 1.189. The ff_hot code moves by one as the old bench's own note said, and the ss_cold trip point is 1.0% above the old figure. The release rows' at-points (trim_code, trip_na) still hold the old figures.
+
+   The schematic pixel (``--schematic``, tt, 27 C, 1.8 V) gives 1.057 nA against 1.059 nA for the drawn pixel (-0.2%), both at code 14.
+
+   Run time of ``trip`` (trim deck plus sweep deck, from the bench's own "ran in" lines, two runs at once on a machine loaded by other runs): 226 s for the 15 runs, 11 to 22 s a run. Alone, each at its corner's own supply and temperature (``signoff sim signoff/gaspix.toml trip --corner C --at temp=T --at vdd=V -j 1``, machine load about 3): tt 9.5 s of ngspice (16.7 s with signoff's own preparation), ss_cold 22.8 s (33.3 s), ff_hot 15.6 s (23.7 s). The 15 CI runs should come to about 230 run-seconds of benches, near the 300 run-second target once CI's 1.3 is applied.
+
+DC sweep with the threshold buffer falls to gmin stepping in the HSPICE mode
+   The first fixture swept the light with ``dc`` as the old bench did. At tt, 0 C, 1.62 V the sweep took 189 s: 50 of the 81 points fell back to dynamic gmin stepping. Taking parts out of the deck (11-point sweeps) showed the cause: without the threshold buffer (vth from a source) only the first point needed gmin stepping, without the pixel every point still did, and without the mode none did (9 s). ``rshunt = 1e12`` (156 s, 54 steppings), ``itl2 = 500`` (264 s, 50), ``reltol = 1e-4``, an ideal resistor or capacitor in place of the buffer's kit ones did not help, and 81 operating points in a loop were slower (211 s). A transient from the operating point needed no gmin stepping at all, so the bench now steps the light through the same 81 levels (0.4 to 2.4 nA by 0.025 nA), each held for 80 us with 2 us edges, and samples each output just before the next edge. Holds of 40 us (1 us steps) gave 0.96135 nA and holds of 20 us gave 0.9652 nA against 0.96111 nA from the DC sweep, because the comparator output's time constant near the trip is some 20 us. Holds of 80 us with 20 us steps gave 0.96110 nA, 12 s. At ss_cold, 0 C, 1.62 V, the slowest point, the staircase of the trip-check run gave 0.96051 nA and a DC sweep of the same deck 0.96052 nA (154 s, 61 gmin steppings; ``ngspice -b`` on the run's deck with ``dc istairs 0.4n 2.4n 0.025n`` in place of the transient, signoff's init of that run). The 14 idle receivers load only vbp_pullup's gate and were left out (12.6 s to 9.0 s a staircase).
+
+   The same holds for the whole macro: in the mode its trim search took 295 s (18 gmin steppings in 32 codes) and its DC sweep reached 9 of 81 points in about 3 minutes, so ``trip_array`` steps the light in the same staircase, 40 to 74 s a run. At tt, 27 C, 1.8 V it gives 1.059 nA with a spread of 0.00015% over the 64 pixels, as the old DC sweep outside the mode did.
+
+Trip fixture against the array (make trip-check)
+   Every one of the 15 points agrees within 0.5%: the same codes, iref_test 1.001 nA on both, and trip points equal to the printed four digits except ss_cold, 0 C, 1.62 V (0.9605 against 0.9602 nA, +0.031%) and ff_hot, 0 C, 1.62 V (0.9627 against 0.9628 nA, -0.010%). See doc/trip_check.rst. The array's twelve trip points take the code found by its trim point (``--at trim_code=N``), because its trim search costs about 4 minutes a run. The array runs summed 1523 run-seconds and the whole check took about 19 minutes at two jobs.
+
+Trip seed record on the array bench
+   ``tools/trip_seeds.tcl`` now runs ``trip_array`` (nominal run through ``signoff sim benches/trip_array.toml``, seeds through ``benches/trip_array.tcl`` with signoff's init), in the mode, and names the mode on its page. It takes an optional list of corners and then writes build/trip_seeds.rst, leaving doc/trip_seeds.rst alone. ``tclsh tools/trip_seeds.tcl 2 2 ff_hot`` (two seeds, because the summary needs two) gave the nominal code 11 and 1.203 nA, seed 1 code 11 and 1.193 nA, seed 2 code 11 and 1.305 nA. Each seed's trim search on the whole macro took 310 s and its staircase 48 s, so the full record (4 corners, 30 seeds) costs about 12 CPU-hours, about 1.5 hours at eight jobs. It was not run.
+
+Release bench steps held under a nanosecond after every capture edge
+   Of the 15,626 time points of a release run at tt (``signoff sim signoff/gaspix.toml release --corner tt --at trim_code=14 --at trip_na=1.059``, schematic blocks with the extracted array), most came after the 1,640 capture edges. Each corner of the pulse source is a breakpoint, after which ngspice cuts the step to a tenth of the one before, so the step fell to 0.1 ns at the end of every 2 ns edge and took about 11 doublings to grow back to 100 ns. The 5 fF logic input load on capture then held the step small inside every edge as well, because its current through the 1 k source resistance sets the truncation error. In a 30 us run from vdd = 0 the captures added 1,867 points to the 646 of a run without them (31.6 points a capture). A square generator (the XSPICE ``square`` model), whose corners are temporary breakpoints that ngspice steps onto without the tenfold cut, added 2,364 with the load (it was worse) and 621 without it (10.5 points a capture). Edges of 10 ns would bring that to 338, but the bench keeps its 2 ns edges. The deck now drives capture from the square generator through 1 k and sets ``cload_capture`` to 0 in its control block, because no block of the macro sees capture and the load's time constant is 5 ps. The load stays in ``benches/centroid.sp`` for the other benches.
+
+Release bench ran a fixed 205 us at every corner
+   ``trim_test`` rose at a fixed 150 us and the run ended at 205 us, so at ff_hot the logic ran released for 52 us before ``trim_test`` and the run went on 45 us after the second release, while a fixed window also would not follow a timer that releases early. The control block now stops the transient on the measured rise and fall of ``por`` and the rise of ``ready`` (``stop when``), places ``trim_test`` with ``alter`` and goes on with ``resume``. ``trim_test`` rises once the logic has run released for 12 us and no sooner than 30 us after ``por`` falls, between a read and the next rising capture edge, and the run ends by the same rule after ``trim_test`` falls. A timer that released the logic at ``por``'s fall would thus still be read for 30 us through the threshold's dip. ngspice 45 sets no breakpoint on the corners of a source altered during a run (a small deck showed the 2 ns edge stepped over with 50 ns steps), so the control block puts a ``stop when time =`` on each corner of ``trim_test``, which does set one.
+
+Release script blind to a release at ``por``'s fall
+   The script looked for ``ready``'s first rise after ``por``'s last fall, so a record in which ``ready`` rose at the fall itself, or while ``por`` was still high, gave "ready never rises" and no figure. It now looks from ``por``'s last rise on. Two new cases, ``release_early`` (``ready`` rises at ``por``'s fall, two captures read while the threshold settles) and ``release_before_por`` (``ready`` rises 0.45 us before ``por`` falls), are judged with figures (``tests/test_release.tcl``). The old script stops on both with "trim_test rises at 4 us, before ready's first rise at 6 us".
+
+Datasheet wait for ``ready`` narrower than the crossings
+   The release bench ran once at each crossing of ``crossings/crossings.toml``, at the trim code and the trip current at the corner's own supply and temperature that the trip bench in the working tree found there (the one-pixel fixture on the drawn pixel, ``signoff sim crossings/crossings.toml trip --corner NAME --at vdd=V --at temp=T``). Every release row read 0 at every crossing. ``ready`` rose 14.44 us after ``por`` fell at ff_hot_low_supply and 28.68 us at ss_cold_high_supply, against the datasheet's 17 to 25 us (table below). ``tools/crossings.tcl`` now runs the release bench at every crossing and writes these waits and their range into its record. The datasheet's range is not changed here.
+
+Release figures before and after
+   Schematic blocks with the extracted pixel array. Sign-off corners: ``signoff sim signoff/gaspix.toml release --corner C --at trim_code=N --at trip_na=X -j 1 --out build/release/...``. Crossings: ``signoff sim crossings/crossings.toml release --corner C --at trim_code=N --at trip_na=X -j 1``, with the code and trip current from ``signoff sim crossings/crossings.toml trip --corner C --at vdd=V --at temp=T -j 1`` on the trip bench of the working tree, which changed while these ran (its sweep gave the figures of ss_cold_high_supply, ff_hot_low_supply and ss_low_passives, its light staircase those of ff_high_passives, sf and fs). Every run shared the 8 cores with 6 to 9 other simulations, so the seconds are ngspice's wall time under that load, from the deck's start to its last record. The old bench alone took 278 to 307 s at tt, and under the same kind of load 604 s. The old bench ran at tt only.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Code, trip (nA)
+        - wrong_valid, no_sun, held_flags
+        - Captures read
+        - Wait after por, after trim_test (us)
+        - Run ends (us)
+        - Points
+        - ngspice (s)
+      * - old bench, tt
+        - 14, 1.059
+        - 0, 0, 0
+        - 115
+        - 21.22, 21.27
+        - 205
+        - 15,626
+        - 604
+      * - tt
+        - 14, 1.059
+        - 0, 0, 0
+        - 47
+        - 21.19, 21.25
+        - 171.4
+        - 6,252
+        - 338
+      * - ss_cold
+        - 16, 0.951
+        - 0, 0, 0
+        - 47
+        - 24.86, 24.94
+        - 191.6
+        - 6,946
+        - 445
+      * - ff_hot
+        - 10, 1.189
+        - 0, 0, 0
+        - 52
+        - 16.99, 17.02
+        - 151.6
+        - 5,691
+        - 390
+      * - ss_cold_high_supply
+        - 16, 1.01
+        - 0, 0, 0
+        - 47
+        - 28.68, 28.74
+        - 203.8
+        - 7,409
+        - 441
+      * - ff_hot_low_supply
+        - 11, 1.154
+        - 0, 0, 0
+        - 62
+        - 14.44, 14.54
+        - 148.1
+        - 5,589
+        - 338
+      * - ss_low_passives
+        - 4, 0.9628
+        - 0, 0, 0
+        - 62
+        - 14.51, 14.58
+        - 140.6
+        - 5,350
+        - 371
+      * - ff_high_passives
+        - 26, 1.165
+        - 0, 0, 0
+        - 48
+        - 24.90, 24.94
+        - 204.5
+        - 7,435
+        - 410
+      * - sf
+        - 18, 1.089
+        - 0, 0, 0
+        - 47
+        - 23.23, 23.29
+        - 181.4
+        - 6,941
+        - 420
+      * - fs
+        - 11, 1.04
+        - 0, 0, 0
+        - 48
+        - 19.45, 19.52
+        - 162.6
+        - 5,961
+        - 370
+
+   Over the six crossings ``ready`` rose 14.44 to 28.74 us after ``por`` or ``trim_test`` fell, and over the sign-off corners 16.99 to 24.94 us. At tt the new run took 0.56 of the old run's seconds under the same kind of load, with 0.40 of its points, because the points before ``por`` falls, while the macro starts, cost more than those between captures. Scaled from that, the three CI runs would take about 680 run-seconds under CI's load against 1220, which is measured only once the lead's CI run has them.
+
+Crossings record without the release bench
+   ``tools/crossings.tcl`` ran frame and step at each crossing but not the release bench, so the datasheet's wait for ``ready`` rested on the sign-off corners. The tool now reads the trip current at each corner's own supply and temperature from the trip run's log, runs the release bench there at that corner's code, starts those six runs before the others because they are the longest, and writes the release rows once a run (the nine rows read one run) with a table of ``ready``'s waits and their range. A corner whose trip run gives no current is listed as a release that did not run. A whole ``make crossings`` was not run. From the runs above, under the same load, the trip stage takes about 2 minutes (24 to 30 s a supply and temperature point on the staircase trip bench, 4 or 5 points a corner), and the second stage about 5,100 run-seconds (release 2,400, offset 1,200, the rest about 1,500), about 11 to 12 minutes on 8 cores, with the longest run 7.5 minutes. That is about 14 to 15 minutes in all, of which the release runs add about 5.
+
+Released captures cut with the run
+   The first cut of the release sequence raised ``trim_test`` 12 us after ``ready``'s release and ended the run 12 us after the second, which read 47 released captures at tt against 114 in the fixed sequence. Those captures are judged by the release rows, so ``trim_test`` now rises no sooner than 150 us and the run ends no sooner than 205 us, as before, while the measured rules still move both later after a late release. A tt run then reads 114 released captures with 6,833 time points against 15,626 (``signoff sim signoff/gaspix.toml release --corner tt``), and waits of 21.29 and 21.2 us against 21.22 and 21.27 us.
+
+Co-simulation stopped on a time reversal at ``trim_test``'s edge
+   With ``xtrtol=7`` in the release deck as well, the runs at ss_cold and ff_hot stopped at 150.14 to 150.18 us, just after ``trim_test``'s rising edge, with "time reversal ... in Icarus Shim VPI". A long step across the edge of the altered source was rejected after the logic had already moved on to its end, and the co-simulation cannot go back. The tt run had passed. The release deck keeps the tight truncation tolerance that ngspice sets for XSPICE devices.
+
+Map sweep solved afresh at every point in the HSPICE mode
+   In signoff's HSPICE compatibility mode (the run log reads "Compatibility modes selected: hs a") ngspice 45 solves every point of a ``dc`` sweep of a purely analog circuit with a whole operating point from the junction guess, not from the point before, and on the macro that means gmin stepping at nearly every point. The map run at ss_cold needed it 57 times in 64 points and took 478 s on this machine under load (tt: 60 times, 398 s), of which parsing and expansion are about 8 s. ``itl1 = 500`` made an 8-point piece slower (75 s against 57 s of analysis at ss_cold, Newton still failed at 6 of 8 points), and ``.nodeset`` on nbias and pbias gained nothing (54 s). These pieces ran the ss_cold deck that signoff wrote (sweep points 22 to 29) under ``ngspice -b`` with ``set ngbehavior=hsa`` in a ``.spiceinit`` of their own. ngspice takes the usual path, each point started from the last and solved afresh only when that fails, as soon as the circuit holds an event-driven instance. The map deck now holds one ``adc_bridge`` on a 0 V source of its own, which loads no node of the macro. The sweep needs gmin stepping once (the first point) at ss_cold and ff_hot and never at tt, and every receiver output agrees with the run before to 1.1e-16 V at tt and ss_cold. Runs on the extracted array, one thread each, on this machine at a load of about 12 on 8 cores (``signoff sim signoff/pixel_array.toml map --corner tt,ss_cold -j 2`` before, the same with ff_hot after, and ``signoff run signoff/pixel_array.toml -j 2`` after):
+
+   ======= ============ ====================== =======================
+   Corner  Before (s)   After, sim (s)         After, signoff run (s)
+   ======= ============ ====================== =======================
+   tt      398          25                     46
+   ss_cold 478          39                     49
+   ff_hot  not run      36                     36
+   ======= ============ ====================== =======================
+
+   The CI run of dd5269b gave 754 s for the three corners. ``wrong_lines`` is 0 at every corner before and after. The offset bench sweeps in the same mode and might gain the same way; it was not tried.
+
+Planted missing via caught by the whole map
+   The fault ``missing_via_map`` reran the 64-point map at three corners, 742 s with the LVS fault in the CI run of dd5269b. The new project row ``line_pulls`` (bench ``pulls``, ``benches/pulls.sp`` and ``benches/pulls.tcl``) lights the array in eight steps, pixel r,c at step (c - r) mod 8, so each step lights one pixel in every row and every column and every line is pulled by exactly one pixel, then a ninth step with every pixel dark. Every line must be asserted at each lit step and released at the dark step, and the figure is the count of lines that are not, at most 0, at all three corners. Without the fault it reads 0 at tt, ss_cold and ff_hot in 15, 11 and 12 s (``signoff run signoff/pixel_array.toml -j 2``, extracted array). The fault now names ``spec:line_pulls``, and in that run it read 1 line at every corner ("step 1 row_hit3 not asserted", pixel 3,4 lit at step 1) in 38, 38 and 12 s, with ``missing_via_lvs`` caught by LVS in 10 s, so the two faults took about 98 run-seconds and the faults check 63 s against 742 run-seconds in the CI run of dd5269b. The whole run ended SIGNOFF PASS.
+
+Dead start-up crawling to the end of its record
+   Under the planted dead start-up the pixel bias is far off its live value (269 uA against 1.555 uA at ff_hot, 20 us into a 10 us ramp), and the run crawls through the whole 130 us record, 300 to 340 s at ff_hot in CI and more than 900 s under this machine's load before it was stopped by hand. The startup deck now stops a run whose pixel bias is off its live value by a factor of 2 or more later than 20 us after the ramp ends, which has then missed both 20 us settle limits. The first cut stopped on the ``time`` vector. That puts a breakpoint at the stop time, and the working part's figures moved (tt, 10 us ramp: por_fall_us 94.73 to 94.61 us, bias_live_error_pct 0.0696 to 0.08049). At ff_hot on the 1 ms ramp settle_after_ramp_us moved from 0 to 59.81 us and por_margin_us from 119.2 to -16.95 us, because the new steps resolved a one-point glitch of +3.6% on the DAC current at 1059.8 us that the old steps pass over. The stop now reads the elapsed time from a node of its own (a 1 V/s source), which sets no breakpoint. Every startup_currents.txt and startup_por.txt of a working part is then byte for byte the same as before at the ramps 10, 1000, 5000 and 10000 us at tt, ss_cold and ff_hot (``signoff sim signoff/gaspix.toml startup --corner tt,ss_cold,ff_hot --at ramp_us=10,1000,5000,10000``). Under the fault (a copy with ``tests/faults/dead_startup.patch``) the 10 us ramp prints settle_us = 30.01, 30.03 and 30 us at tt, ss_cold and ff_hot, still over the 20 us limit, and the runs took 32, 10 and 124 s on this machine at a load of about 12 on 8 cores. In ``signoff run signoff/gaspix.toml --only faults -j 2`` the fault ``dead_startup`` failed ``startup`` with 30.03 us at ss_cold (3 values from 30 to 30.03) in 124, 12 and 57 s at ff_hot, ss_cold and tt, 182 s for the check, and ``pixel_tail_half`` ran its six bias runs in 36 s. ``short_last_line`` had not started, and on a copy of the commit with its patch ``signoff sim signoff/gaspix.toml logic`` read 40 failures in 59 s. The run was stopped by hand, because with ``--only faults`` signoff also runs the whole specification on a clean copy first.
+
+   The working part's figures, the same before and after (schematic blocks, ``signoff sim signoff/gaspix.toml startup --corner tt,ss_cold,ff_hot --at ramp_us=10,1000,5000,10000``, before on a clean copy of the commit). Rows judge each figure only at its own ramps.
+
+   ======= ======== ========== ==================== ============= ============ ===================
+   Corner  Ramp     settle_us  settle_after_ramp_us por_margin_us por_supply_v bias_live_error_pct
+   ======= ======== ========== ==================== ============= ============ ===================
+   tt      10       16.99      6.992                77.74         1.8          0.0696
+   tt      1000     926.2      0                    131.3         1.8          0.08404
+   tt      5000     4699       0                    -1045         1.3153       0.1202
+   tt      10000    9417       0                    -2141         1.3097       0.06178
+   ss_cold 10       18.3       8.304                89.14         1.62         0.05592
+   ss_cold 1000     928.3      0                    141.4         1.62         0.1681
+   ss_cold 5000     4717       0                    -338.2        1.4186       0.09041
+   ss_cold 10000    9452       0                    -741.3        1.4111       0.04676
+   ff_hot  10       15.79      5.791                65.64         1.98         0.1396
+   ff_hot  1000     923.6      0                    119.2         1.98         0.1893
+   ff_hot  5000     4683       0                    -1725         1.1711       0.1792
+   ff_hot  10000    9383       0                    -3486         1.1676       0.08512
+   ======= ======== ========== ==================== ============= ============ ===================
+
+Offset sweeps solved afresh at every point
+   The offset bench sweeps pd in signoff's HSPICE mode, where ngspice 45 solves every point of a DC sweep of a purely analog deck afresh from the junction guess (the map's entry below). The deck now holds one ``adc_bridge`` on a source of its own, and each point starts from the one before. Samples 1 to 6 at ss_cold gave the same offsets to every printed digit, and took 3 to 4 s each against 7 to 43 s before, both at a load of about 11 on 8 cores (``signoff sim signoff/gaspix.toml offset --corner ss_cold --samples 6``).
+
+Logic bridges tightening every analog step
+   ngspice sets trtol to 1 wherever XSPICE devices are present, and the logic's bridges in the step and powerup decks are such devices, so every analog node was held to a truncation error seven times tighter than ngspice's default. Both decks set ``xtrtol=7``. A step run at tt, spot 5, took 18.5 s against 39 s before, with 274 time points against 354, and read the same codes and background count. The powerup runs at every corner kept their captures (false captures 0, exact captures 8, 14, 5, 10, 12 and 17, first exact capture at 120, 1080, 135, 1100, 100 and 1065 us for tt, ss_cold and ff_hot on 10 us and 1 ms ramps, before and after), and ``por`` fell within 0.2 us of its time before (94.54 against 94.73 us at tt on a 10 us ramp). Under a load of about 11 on 8 cores the powerup runs took 162 to 277 s against 248 to 316 s before.
+
+Step bench's operating point by gmin stepping
+   From zero, Newton missed the whole macro's operating point in the step bench's 500 iterations and fell back to dynamic gmin stepping, about 1,000 iterations. A ``.nodeset`` of nbias and pbias near their live values brings it to about 160 iterations at tt and ff_hot, with every node the same to 10 uV. At ss_cold Newton still falls back, even from the exact live values of the two nodes, so something else in the macro holds it there. That was not looked into further.
+
+``ready``'s release edge in the DAC reference current
+   The startup bench's ff_hot run on a 1 ms ramp passes over a spike in the DAC reference current at 1059.87 us, the release of ``ready``, which rises in about 0.19 ns there. A copy of the deck with a breakpoint every 2 ns from 1055 to 1066 us resolved it: i(vdac) falls to -0.14 times its final value and rises to 3.8 times within about 0.3 ns, and is back within 2% after about 1 ns. That is some 6 aC, which would move pd_ref by tens of nanovolts, so the threshold never sees it. The 2% band of ``startup_slow`` does see it wherever the steps land on it, and then reads 59.81 us. The committed steps miss it. The item is open in ``signoff/pending`` as ``startup_ready_spike``, because the row's figure then hangs on the time steps rather than on the circuit.
+
+Release rows at the trip bench's new codes
+   The release rows took their trim code and trip current from the trip bench outside signoff's mode. In the mode, on the one-pixel fixture, the trim search gives the same codes at tt and ss_cold and code 11 instead of 10 at ff_hot, and the trip current at each corner's own supply and temperature is 1.059 nA at tt (unchanged), 0.9605 nA at ss_cold (was 0.951) and 1.203 nA at ff_hot (was 1.189). The rows now run at those. At the old points the new release deck read 0 wrong valid, 0 no_sun and 0 held-flag captures at every corner, with ``ready`` rising 21.19, 24.86 and 16.99 us after ``por`` fell and 21.25, 24.94 and 17.02 us after ``trim_test`` fell at tt, ss_cold and ff_hot (the first cut of the sequence above). At the new points the final deck read the same zeros, with waits of 24.88 and 24.94 us at ss_cold and 16.96 and 17.09 us at ff_hot (``signoff sim signoff/gaspix.toml release --corner C --at trim_code=N --at trip_na=X``). The tt figures are those of the CI run in the README.
+
+Records made at earlier commits
+   Each record page names the commit that it was made from. These describe an earlier design:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Record
+        - Named commit
+        - What has changed since
+      * - ``doc/trip_sweep.rst`` and the datasheet's trip against temperature
+        - 2326dbb, made with local changes to the record generators and the sun-sweep testbench only
+        - The release timer and ``ready`` came after it, which no DC solution of the old trip bench saw. The trip bench it ran, a DC sweep of the whole schematic macro outside signoff's mode, is now the one-pixel fixture in the mode.
+      * - ``doc/trip_seeds.rst``
+        - a1b81cf, with local changes to the ``por`` delay cap, tools, documents and the pending list
+        - The same, and the record now runs on the 64-pixel array bench in the mode, about 12 CPU-hours, which has not been run.
+      * - ``doc/frame_seeds.rst``
+        - 9a50d03
+        - The bias generator gained the release timer and ``ready``, which now holds the logic clear in place of ``por``.
+      * - ``doc/integration_threshold.rst``, ``doc/powerup_slow.rst``
+        - c54cab4 and 6d4d458
+        - No circuit. The powerup deck, which ``doc/powerup_slow.rst`` runs, now keeps ngspice's default truncation tolerance for its analog nodes.
+
+   They are made again once the whole macro is drawn, because that changes every whole-macro netlist again.
