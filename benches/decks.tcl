@@ -31,3 +31,24 @@ proc decks::inline {path root leaf_cells} {
     }
     return $text
 }
+
+# Run ngspice on a deck in its own folder, fail on any error in its output,
+# print the run time under the tag, and return the path of its log
+proc decks::simulate {deck tag} {
+    set log [file rootname $deck].log
+    set notes [file rootname $deck].notes
+    set here [pwd]
+    cd [file dirname $deck]
+    set start [clock milliseconds]
+    set failed [catch {exec ngspice -b $deck > $log 2> $notes} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on [file tail $deck]: $message"
+    }
+    set text "[slurp $log][slurp $notes]"
+    if {[regexp -line {^.*(Error|error:).*$} $text line]} {
+        error "[file tail $deck]: $line"
+    }
+    puts [format "%s: %s ran in %.1f s" $tag [file tail $deck] [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return $log
+}

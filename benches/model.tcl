@@ -74,23 +74,11 @@ proc write_deck {name body control} {
     return $deck
 }
 
-# Run ngspice, fail on any error, and return the path of its log
+# Run ngspice, stop the bench on any error, and return the path of its log
 proc simulate {deck} {
-    set log [file rootname $deck].log
-    set notes [file rootname $deck].notes
-    set here [pwd]
-    cd [file dirname $deck]
-    set start [clock milliseconds]
-    set failed [catch {exec ngspice -b $deck > $log 2> $notes} message]
-    cd $here
-    if {$failed} {
-        fail "ngspice failed on [file tail $deck]: $message"
+    if {[catch {decks::simulate $deck model} log]} {
+        fail $log
     }
-    set text "[slurp $log][slurp $notes]"
-    if {[regexp -line {^.*(Error|error:).*$} $text line]} {
-        fail "[file tail $deck]: $line"
-    }
-    puts [format "model: %s ran in %.0f s" [file tail $deck] [expr {([clock milliseconds] - $start) / 1000.0}]]
     return $log
 }
 

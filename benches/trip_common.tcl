@@ -56,21 +56,9 @@ proc trip::write_deck {name body control} {
 # Run ngspice, fail on any error, and return its standard output
 proc trip::simulate {deck} {
     variable tag
-    set log [file rootname $deck].log
-    set notes [file rootname $deck].notes
-    set here [pwd]
-    cd [file dirname $deck]
-    set start [clock milliseconds]
-    set failed [catch {exec ngspice -b $deck > $log 2> $notes} message]
-    cd $here
-    if {$failed} {
-        fail "ngspice failed on [file tail $deck]: $message"
+    if {[catch {decks::simulate $deck $tag} log]} {
+        fail $log
     }
-    set text "[decks::slurp $log][decks::slurp $notes]"
-    if {[regexp -line {^.*(Error|error:).*$} $text line]} {
-        fail "[file tail $deck]: $line"
-    }
-    puts [format "%s: %s ran in %.1f s" $tag [file tail $deck] [expr {([clock milliseconds] - $start) / 1000.0}]]
     return [decks::slurp $log]
 }
 
