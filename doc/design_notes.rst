@@ -684,7 +684,7 @@ Step bench's operating point by gmin stepping
    From zero, Newton missed the whole macro's operating point in the step bench's 500 iterations and fell back to dynamic gmin stepping, about 1,000 iterations. A ``.nodeset`` of nbias and pbias near their live values brings it to about 160 iterations at tt and ff_hot, with every node the same to 10 uV. At ss_cold Newton still falls back, even from the exact live values of the two nodes, so something else in the macro holds it there. That was not looked into further.
 
 ``ready``'s release edge in the DAC reference current
-   The startup bench's ff_hot run on a 1 ms ramp passes over a spike in the DAC reference current at 1059.87 us, the release of ``ready``, which rises in about 0.19 ns there. A copy of the deck with a breakpoint every 2 ns from 1055 to 1066 us resolved it: i(vdac) falls to -0.14 times its final value and rises to 3.8 times within about 0.3 ns, and is back within 2% after about 1 ns. That is some 6 aC, which would move pd_ref by tens of nanovolts, so the threshold never sees it. The 2% band of ``startup_slow`` does see it wherever the steps land on it, and then reads 59.81 us. The committed steps miss it. The crossing record of a304336 shows the same spike in the upset bench: at ff_hot_low_supply and ff_high_passives every other bias current is back within 2% of its value 8 to 9 us after the hit, and the DAC reference alone is off again for about 2 ns at ``ready``'s release, 14.5 to 25 us after ``por`` falls, so the upset rows read 33.05 and 57.99 us of recovery and about 2 ns unguarded. The item is open in ``signoff/pending`` as ``ready_spike``, because these figures hang on the time steps rather than on what the threshold sees. It has not been mended.
+   The startup bench's ff_hot run on a 1 ms ramp passes over a spike in the DAC reference current at 1059.87 us, the release of ``ready``, which rises in about 0.19 ns there. A copy of the deck with a breakpoint every 2 ns from 1055 to 1066 us resolved it: i(vdac) falls to -0.14 times its final value and rises to 3.8 times within about 0.3 ns, and is back within 2% after about 1 ns. That is some 6 aC, which would move pd_ref by tens of nanovolts, so the threshold never sees it. The 2% band of ``startup_slow`` does see it wherever the steps land on it, and then reads 59.81 us. The committed steps miss it. The crossing record of a304336 shows the same spike in the upset bench: at ff_hot_low_supply and ff_high_passives every other bias current is back within 2% of its value 8.5 and 10.7 us after the hit, and the DAC reference alone is off again for about 2 ns at ``ready``'s release, 14.5 to 25 us after ``por`` falls, so the upset rows read 33.05 and 57.99 us of recovery and about 2 ns unguarded. The item is open in ``signoff/pending`` as ``ready_spike``, because these figures hang on the time steps rather than on what the threshold sees. It has not been mended.
 
 Release rows at the trip bench's new codes
    The release rows took their trim code and trip current from the trip bench outside signoff's mode. In the mode, on the one-pixel fixture, the trim search gives the same codes at tt and ss_cold and code 11 instead of 10 at ff_hot, and the trip current at each corner's own supply and temperature is 1.059 nA at tt (unchanged), 0.9605 nA at ss_cold (was 0.951) and 1.203 nA at ff_hot (was 1.189). The rows now run at those. At the old points the new release deck read 0 wrong valid, 0 no_sun and 0 held-flag captures at every corner, with ``ready`` rising 21.19, 24.86 and 16.99 us after ``por`` fell and 21.25, 24.94 and 17.02 us after ``trim_test`` fell at tt, ss_cold and ff_hot (the first cut of the sequence above). At the new points the final deck read the same zeros, with waits of 24.88 and 24.94 us at ss_cold and 16.96 and 17.09 us at ff_hot (``signoff sim signoff/gaspix.toml release --corner C --at trim_code=N --at trip_na=X``). The tt figures are those of the CI run in the README.
