@@ -1,6 +1,10 @@
 # Edge measurements
 
-namespace eval edges {}
+namespace eval edges {
+    # Record kept after the release and after the supply ramp, so that a
+    # glitch on a released net within 20 us is still counted
+    variable margin 20e-6
+}
 
 # Return a SPICE number with its scale suffix as a plain number
 proc edges::number {text} {
@@ -252,4 +256,19 @@ proc edges::longest_step {times begin end} {
         set previous $time
     }
     return $longest
+}
+
+# Check that the record runs on for the margin after a time, within a
+# nanosecond, because the run stops on the step that reaches it
+proc edges::check_margin {times after} {
+    variable margin
+    if {[llength $times] < 2} {
+        error "edges: the record holds fewer than two points"
+    }
+    set end [lindex $times end]
+    if {$end < $after + $margin - 1e-9} {
+        error [format "edges: the record ends %.4g us after %.7g s, short of the %.4g us margin" \
+            [expr {($end - $after) * 1e6}] $after [expr {$margin * 1e6}]]
+    }
+    return [expr {$end - $after}]
 }

@@ -24,7 +24,7 @@ GASPIX power-up in continuous mode, capture every 5 us
 .param rst_n_tied = 0
 .param first_capture = {rst_n_tied > 0.5 ? period : max(period, ramp - period)}
 .param stop = {ramp + 150u}
-.param max_step = {max(200n, ramp / 1000)}
+.param max_step = {max(200n, ramp / 500)}
 .csparam period = {period}
 .csparam first_capture = {first_capture}
 .csparam stop = {stop}
@@ -50,7 +50,16 @@ rrst_n_tied supply rst_n {rst_n_tied > 0.5 ? 1k : 1e12}
 * The logic is held in reset until the ramp ends, so a slow ramp starts the
 * captures one period before its end. With rst_n tied they start at the first
 * period.
-vcapture capture_source 0 pulse(0 {vdd} {first_capture} 2n 2n {0.5u - 2n} {period})
+* The square generator marks its corners as temporary breakpoints, which ngspice
+* steps onto without the tenfold step cut that follows each corner of a pulse
+* source. It idles at a negligible rate until capture_start and rises after the
+* low part of each period, so its first rise comes at first_capture.
+.param capture_high = 0.5u
+.param capture_start = {first_capture - period + capture_high}
+vcapture_rate capture_rate 0 pwl(0 0 {capture_start - 1p} 0 {capture_start} 1)
+acapture %v(capture_rate) %v(capture_source) capture_clock
+.model capture_clock square(cntl_array=[0 1] freq_array=[1e-12 {1/period}]
++ out_low=0 out_high={vdd} duty_cycle={capture_high/period} rise_time=2n fall_time=2n)
 rcapture capture_source capture 1k
 
 * KLU factors the macro's matrix about four times faster than Sparse
@@ -61,8 +70,14 @@ rcapture capture_source capture 1k
 
 .control
 set num_threads=1
-save por vdd pd_ref row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid
-* Cap the step at 200 ns on a fast ramp, and let it grow on a slow one
+save por vdd pd_ref capture row_code3 row_code2 row_code1 row_code0 col_code3 col_code2 col_code1 col_code0 valid
+
+* Drop the 5 fF logic input load on capture
+* The current into that load through 1 k holds the steps short after each
+* capture edge. The time constant is 5 ps and no block sees capture.
+alter cload_capture 0
+
+* Cap the step at 200 ns on a fast ramp, and at 2 us for each millisecond of a slow one
 tran 50n $&stop 0 $&max_step
 
 let half = supply_voltage / 2
@@ -71,10 +86,18 @@ let exact_captures = 0
 let first_exact_us = -1
 let end_miss = 1
 let unread = 0
+let late_captures = 0
+let capture_index = 1
 
 * Read each capture 0.5 us after its falling edge
+* Check first that the capture rose through half the supply 1 ns after the
+* period started, because the edges come from the generator's own phase.
 let read_time = first_capture + 1u
 while read_time lt stop
+  let capture_rise_s = -1
+  meas tran capture_rise_s when v(capture)=$&half rise=$&capture_index
+  let late_captures = late_captures + (abs(capture_rise_s - (read_time - 1u + 1n)) gt 10p)
+  let capture_index = capture_index + 1
   let row_code = 0
   let col_code = 0
   let weight = 8
@@ -119,9 +142,13 @@ let por_supply_v = -1
 meas tran por_supply_v find v(vdd) at=$&por_fall_s
 let por_fall_us = por_fall_s * 1e6
 
+if late_captures gt 0
+  echo "powerup: $&late_captures captures did not rise on time"
+end
 if unread gt 0
   echo "powerup: $&unread logic outputs could not be read"
-else
+end
+if unread + late_captures eq 0
   echo "false_captures = $&false_captures"
 end
 echo "exact_captures = $&exact_captures"

@@ -131,9 +131,13 @@ foreach node $timer_nodes {
         fail "bias_generator has no node $node, which the bench paces its steps by"
     }
 }
+# The copies are held at zero through the ramp and brought in over 1 us after
+# it, because there these nets only follow the supply and the copies cost a
+# fifth of the ramp's iterations.
+puts $handle [format "vpace_gate pace_gate 0 pwl(0 0 %g 0 %g 1)" [expr {$ramp_us * 1e-6}] [expr {($ramp_us + 1) * 1e-6}]]
 foreach net [concat [lmap node $timer_nodes {string cat xbias. $node}] ready [lmap net $outputs {string cat xtree. $net}]] {
     set copy [string map {. _} $net]
-    puts $handle "epace_$copy pace_$copy 0 $net 0 1"
+    puts $handle "bpace_$copy pace_$copy 0 v = v($net) * v(pace_gate)"
     puts $handle "cpace_$copy pace_$copy 0 1p"
 }
 
@@ -142,11 +146,27 @@ foreach net [concat [lmap node $timer_nodes {string cat xbias. $node}] ready [lm
 # 15 digits, because the steps across an edge are a few picoseconds at 1 ms.
 puts $handle ".nodeset v(xbias.nbias)=0.5 v(xbias.pbias)=0.8"
 puts $handle ".option method=gear reltol=1e-4 trtol=1"
-# Run 150 us past the ramp's end, because on a 10 us ramp at ss_cold por falls
-# 107.5 us from the start and ready rises about 25 us later, past the 120 us
-# that the por bench took.
 puts $handle ".control\nset num_threads=1\nset numdgt=14\nsave [join $probes]"
-puts $handle [format "tran 1n %g 0 %g" [expr {($ramp_us + 150) * 1e-6}] [expr {0.1e-6 + $ramp_us * 0.9e-9}]]
+
+# Stop once ready has risen and then run on for the margin, and no sooner than
+# the margin after the ramp's end. The limit of 150 us past the ramp holds
+# the release at ss_cold on a 10 us ramp, 132.4 us from the start; a run that
+# reaches it without a release fails in the measurement below. The deck adds
+# 0.1 us to the margin, because ngspice substitutes the stop time with six
+# digits, which cut 4 ns from the margin after a 1 ms ramp.
+set limit [expr {($ramp_us + 150) * 1e-6}]
+set ramp_end [expr {$ramp_us * 1e-6}]
+set run_on [expr {$edges::margin + 0.1e-6}]
+puts $handle [format "stop when v(ready) > %g" [expr {0.9 * $env(SIGNOFF_VDD)}]]
+# Cap the step at 0.109 us on a 10 us ramp and at 2 us on a 1 ms ramp, where
+# the supply moves 3.6 mV a step. After the ramp the pace sets the steps.
+puts $handle [format "tran 1n %g 0 %g" $limit [expr {max(0.1e-6 + $ramp_us * 0.9e-9, $ramp_us * 2e-9)}]]
+puts $handle "let risen = time\[length(time) - 1\]"
+puts $handle [format "if risen lt %g" $limit]
+puts $handle "  delete all"
+puts $handle [format "  let run_end = risen + %g" $run_on]
+puts $handle [format "  if run_end lt %g\n    let run_end = %g\n  end" [expr {$ramp_end + $run_on}] [expr {$ramp_end + $run_on}]]
+puts $handle "  stop when time = \$&run_end\n  resume\nend"
 puts $handle "set wr_singlescale\nset wr_vecnames\nwrdata ready_edge.txt [join $probes]\n.endc\n.end"
 close $handle
 
@@ -180,6 +200,7 @@ if {[catch {
     set states [edges::states $times $ready $vdd $low $high $floor]
     set input_extra [edges::extra_transitions $states low]
     lassign [edges::last_edges $states] fall_at release_at
+    edges::check_margin $times [expr {max($release_at, $ramp_end)}]
     lassign [edges::transition $times $ready $vdd $release_at rise] release_in release_begin release_end
     lappend edges [list "ready rise" $release_begin $release_end]
     set floor_at [lindex $states 0]

@@ -73,7 +73,7 @@ Ports
      - power-on reset, high until the bias has settled after a fast supply ramp, and on a slow ramp until the supply reaches 1.17 to 1.42 V
    * - ready
      - output
-     - low while ``por`` or ``trim_test`` is high and for 17 to 25 us after both are low. It holds the centroid logic clear.
+     - low while ``por`` or ``trim_test`` is high and for 17 to 25 us after both are low, and for 14.4 to 28.8 us over the crossing corners. It holds the centroid logic clear.
 
 Inside the macro the analog top (``xschem/gaspix.sch``) drives row_hit0 to row_hit7 and col_hit0 to col_hit7 into the centroid logic (``rtl/centroid.sv``). Those lines are not pins.
 
@@ -246,7 +246,7 @@ After ``por`` or ``trim_test`` falls, pd_ref drops from the boost level, dips 12
      - 0
      - 0
 
-The spot is 3 by 3 with a 10 nA centre. Each code has one edge of pixels at 1.25 times the corner's trip current and one with a pixel at 1.9 times, and a ring of pixels at 0.7 times surrounds it, which must read dark. The macro runs in continuous mode at the corner's own production code from a 10 us supply ramp, with ``rst_n`` tied to the supply, and ``trim_test`` is high for 10 us from 150 us. The figures are the release rows of the CI run of commit 174de44 (schematic blocks with the extracted array). Allow 26 us from the fall of ``por`` or ``trim_test`` to the first capture.
+The spot is 3 by 3 with a 10 nA centre. Each code has one edge of pixels at 1.25 times the corner's trip current and one with a pixel at 1.9 times, and a ring of pixels at 0.7 times surrounds it, which must read dark. The macro runs in continuous mode at the corner's own production code from a 10 us supply ramp, with ``rst_n`` tied to the supply, and ``trim_test`` is high for 10 us from 150 us. The figures are the release rows of the CI run of commit 174de44 (schematic blocks with the extracted array). At the six crossing corners of ``make crossings``, which put each process against the other end of supply, temperature or passives, ``ready`` rises 14.44 us (ff_hot_low_supply) to 28.74 us (ss_cold_high_supply) after the fall, and every release row holds there as well (page "Crossing corners", made on a clean clone of a304336). Allow 30 us from the fall of ``por`` or ``trim_test`` to the first capture.
 
 Trim
 ----

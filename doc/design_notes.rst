@@ -377,7 +377,7 @@ Slow power-up record read a range
    The first ``ready_edge`` run failed with "ready is low from the moment the supply reaches 0.5 V". ``ready`` never starts high, so the bench measures a power-up fall only where one exists and prints ``powerup_falls`` and ``ready``'s highest level before the release (8 to 10% of the supply).
 
 ``ready`` edge stepped over
-   At ``reltol=1e-4`` one step of 3.3 to 3.5 ns crossed the whole 0.19 to 0.24 ns rise of ``ready`` at tt and ff_hot on a 10 us ramp, because the timer's nodes hold a few femtocoulombs, near ngspice's default chgtol. A chgtol of 1e-16 cost 1.8 times the run time and still left an 11.3 ns step at ss_cold on a 1 ms ramp. The bench now copies the timer's Schmitt output, ``ready``'s driver input and each measured net onto a 1 pF capacitor of its own through a controlled source that loads nothing, so the step control holds the steps to a sixth of each edge. The run also goes 150 us past the ramp, because at ss_cold ``ready`` rises 132.4 us after a 10 us ramp starts, and it prints times to 14 digits.
+   At ``reltol=1e-4`` one step of 3.3 to 3.5 ns crossed the whole 0.19 to 0.24 ns rise of ``ready`` at tt and ff_hot on a 10 us ramp, because the timer's nodes hold a few femtocoulombs, near ngspice's default chgtol. A chgtol of 1e-16 cost 1.8 times the run time and still left an 11.3 ns step at ss_cold on a 1 ms ramp. The bench now copies the timer's Schmitt output, ``ready``'s driver input and each measured net onto a 1 pF capacitor of its own through a controlled source that loads nothing, so the step control holds the steps to a sixth of each edge. The run may also go 150 us past the ramp, because at ss_cold ``ready`` rises 132.4 us after a 10 us ramp starts, and it prints times to 14 digits. It now stops 20 us after the release (entry below).
 
 Release bench rows refused by the parameter check
    signoff first stopped the release bench with "the deck never uses {trip_na}", because its check does not read a braced expression with spaces, such as ``{1.25 * trip_na * 1n}``. The deck writes it without spaces. Two parameters in one ``--at`` are read as a sweep of the first, so each needs its own ``--at``.
@@ -685,6 +685,70 @@ Step bench's operating point by gmin stepping
 
 ``ready``'s release edge in the DAC reference current
    The startup bench's ff_hot run on a 1 ms ramp passes over a spike in the DAC reference current at 1059.87 us, the release of ``ready``, which rises in about 0.19 ns there. A copy of the deck with a breakpoint every 2 ns from 1055 to 1066 us resolved it: i(vdac) falls to -0.14 times its final value and rises to 3.8 times within about 0.3 ns, and is back within 2% after about 1 ns. That is some 6 aC, which would move pd_ref by tens of nanovolts, so the threshold never sees it. The 2% band of ``startup_slow`` does see it wherever the steps land on it, and then reads 59.81 us. The committed steps miss it. The crossing record of a304336 shows the same spike in the upset bench: at ff_hot_low_supply and ff_high_passives every other bias current is back within 2% of its value 8.5 and 10.7 us after the hit, and the DAC reference alone is off again for about 2 ns at ``ready``'s release, 14.5 to 25 us after ``por`` falls, so the upset rows read 33.05 and 57.99 us of recovery and about 2 ns unguarded. The item is open in ``signoff/pending`` as ``ready_spike``, because these figures hang on the time steps rather than on what the threshold sees. It has not been mended.
+
+``ready`` edge run went on long after the release
+   Each ``ready_edge`` run went 150 us past the ramp's end, so at tt it simulated 44 us after ``ready`` had risen on a 10 us ramp and 71 us after it on a 1 ms ramp, about 400 and 470 accepted points that no figure used. The deck now stops once ``ready`` passes 90% of the supply, runs on for 5 us (and no sooner than 5 us after the ramp's end), and the bench fails if the record ends less than 5 us after the release or the ramp's end. The first cut ran on for exactly 5 us and failed its own check at tt on a 1 ms ramp ("the record ends 4.996 us after 0.001079164 s"), because ngspice substitutes the stop time into ``stop when time`` with six digits, which cut 4 ns at 1 ms. The deck adds 0.1 us to the margin. Nothing in the bias generator moves once ``ready`` has risen (the timer's cap is drained, ``por`` and ``trim_test`` are low), so 5 us show that each net stays released. The margin was then set to 20 us, so that a released net is still watched for about as long as the old run watched it at ss_cold (27 us), at a cost of about 150 accepted points a run. A run at ss_cold on a 10 us ramp with it read 0 extra transitions and the same edges (out_transition_ns 0.0843, reset_transition_ns 0.9006, release_wait_us 24.9) in 131 s on a lightly loaded machine. The limit of 150 us past the ramp stays as the guard, and a run that reaches it without a release fails.
+
+KLU slowed the ``ready`` edge runs at ss_cold and ff_hot
+   With ``.option klu`` the ramp alone (0 to 12 us, tt, 10 us ramp) took 919 accepted points against 925 and factored in 2.7 s against 9.6 s. On whole runs side by side with the committed bench, the KLU version was faster at tt (99 against 138 s of simulation on a 10 us ramp) but not at ss_cold (127 against 113 s on a 10 us ramp, 115 against 114 s on a 1 ms ramp), and at ff_hot on a 1 ms ramp it took 245 against 120 s, with 30,570 Newton iterations for 2,545 accepted and 747 rejected points and twice the committed run's points from 100 to 200 us. The bench keeps Sparse.
+
+Changing reltol inside a ``ready`` edge run has no effect
+   A deck that ran the ramp at ``option reltol=1e-3`` and set 1e-4 again after a ``stop when time`` at the ramp's end kept the looser tolerance to the end: 254 accepted points across the release against 449, and 147 against 222 at the fall of ``por`` (tt, 10 us ramp). The tolerance in force when ``tran`` starts holds for the whole run, so the bench keeps 1e-4 throughout.
+
+``ready`` edge copies through the ramp
+   The 1 pF copies of the timer's nodes and of the measured nets cost a fifth of the ramp's iterations on a 10 us ramp (4,367 against 3,386 from 0 to 12 us at tt, 925 against 716 accepted points), where these nets only follow the supply. Each copy is now the node's voltage times a gate that is 0 through the ramp and rises to 1 over the microsecond after it. No measured net falls at power-up at any corner (``powerup_falls`` = 0), and a power-up fall stepped over would still fail the bench's check that no step crosses more than half of an edge.
+
+``ready`` edge step cap
+   The step was capped at 0.1 us plus 0.9 ns per microsecond of ramp, 1 us on a 1 ms ramp, which set about 1,000 of the 1,379 accepted points of that ramp at tt. ``ready`` rises after the ramp's end at every corner on a 1 ms ramp (1060 to 1095 us), where the pace holds the steps near 0.15 us whatever the cap. The cap is now the larger of that figure and 2 ns per microsecond of ramp: 0.109 us on a 10 us ramp as before, 2 us on a 1 ms ramp, where the supply moves 3.6 mV a step (1,938 accepted points in all at tt against 2,888). A cap of 0.25 us on a 10 us ramp was tried at every corner and dropped: it cut the accepted points from 2,264 to 1,952 at tt but raised the rejected ones from 626 to 822, for 8,377 Newton iterations against 8,590, and moved ``por_release_us`` from 94.763 to 94.745 at tt.
+
+``ready_powerup_peak_pct`` is a sample of the release edge's foot
+   The figure is ``ready``'s highest level against the supply from the floor to the start of its release. In every record looked at it is the last point before the release edge reaches 10% of the supply (tt, 10 us ramp, committed bench: 7.949% at 115.99224 us; 1 ms ramp: 7.568% at 1079.165 us), so it moves with the step pattern across the edge and says nothing about power-up. The committed bench gave 7.94, 7.95 and 7.92 in three identical runs at tt on a 10 us ramp, and 7.82 and 7.98 on a 1 ms ramp. It is printed only and no row judges it.
+
+Committed ``ready`` edge bench differs between identical runs
+   Three runs of the committed bench at tt on a 10 us ramp gave ``out_transition_ns`` of 0.05643, 0.05642 and 0.05643, and at ss_cold on a 10 us ramp ``reset_transition_ns`` of 0.9033 and 0.9006. The same deck gives the same figures only to three or four digits, so each change was judged against that spread.
+
+Capture edges of the powerup bench
+   The capture came from a pulse source through 1 k into the logic's 5 fF input load. As in the release bench, each corner of the pulse cut the step tenfold and the load held the steps small after each edge. The capture now comes from a square generator with the same 2 ns edges through the same 1 k. It idles at a negligible rate until a low part of the period before the first capture, so every capture rises at the same time as before, and the deck sets ``cload_capture`` to 0 with ``alter``. The deck checks that each capture rises through half the supply 1 ns after its period starts, within 10 ps, and prints no ``false_captures`` otherwise. Run alone side by side at tt on a 10 us ramp (``xtrtol=7`` in both), the run took 4,835 Newton iterations against 6,571, 1,317 accepted points against 1,730 and 74 against 93 s of analysis, with the same captures.
+
+Powerup trials without signoff's ngspice settings
+   A copy of a powerup deck run by hand without signoff's ``.spiceinit`` (no ``ng_nomodcheck``, no ``ngbehavior=hsa``) took 76 s to read the netlist against 5.7 s with it. Timings of a deck copied out of a signoff run folder need that file beside the deck.
+
+Powerup step cap on slow ramps
+   The powerup bench capped the step at a thousandth of the ramp, 1 us on a 1 ms ramp and 5 us on the 5 ms ramp, through the ramp where the logic is held clear or the supply moves slowly. The cap is now two thousandths (2 and 10 us, and 200 ns on a 10 us ramp as before). Every capture that a row judges is the same at tt, ss_cold and ff_hot, including the 5 ms ramp at each corner (table below).
+
+Run-seconds of the ``ready`` edge and powerup benches
+   Every figure below is from the schematic blocks and the kit cells extracted from the kit's layout, as the bench runs them. The committed tree (41c1a1a, with the uncommitted ``xtrtol=7`` of the powerup deck copied in) ran in a worktree at /tmp/edges_old with ``make all``, the new one in the project. Each ``ready_edge`` pair ran side by side, ``signoff sim signoff/gaspix.toml ready_edge --corner C --at ramp_us=R -j 1 --out build/edges/f_{old,new}_re_C_R`` under ``nice``, and the seconds are the wall time of that command on a loaded machine (other runs took 5 to 6 of the 8 cores).
+
+   ======== ===== ============ ============ ======================= ======================= =================== ===========
+   Corner   Ramp  Seconds      Wait (us)    ready rise (ns)         out_transition_ns       reset_transition_ns extra
+   ======== ===== ============ ============ ======================= ======================= =================== ===========
+   tt       10    108.1, 92.9  21.23, 21.23 0.2395, 0.2395          0.05643, 0.05642        0.5995, 0.5995      0, 0
+   tt       1000  108.1, 78.3  21.23, 21.23 0.2396, 0.2390          0.05635, 0.05644        0.5995, 0.5995      0, 0
+   ss_cold  10    96.9, 90.8   24.9, 24.9   0.3985, 0.3982          0.0843, 0.0843          0.9006, 0.9048      0, 0
+   ss_cold  1000  111.7, 81.5  24.9, 24.9   0.3982, 0.3982          0.08431, 0.0843         0.9034, 0.8987      0, 0
+   ff_hot   10    96.1, 85.0   17.05, 17.05 0.1904, 0.1904          0.04859, 0.0486         0.5216, 0.5216      0, 0
+   ff_hot   1000  109.4, 81.8  17.05, 17.05 0.1904, 0.1904          0.0486, 0.04858         0.5202, 0.5212      0, 0
+   ======== ===== ============ ============ ======================= ======================= =================== ===========
+
+   Each cell gives the committed bench, then the new one. The six runs took 630 s against 510 s, 0.81 of the time. At tt on a 10 us ramp the new run took 8,590 Newton iterations for 2,264 accepted and 626 rejected points, against 10,342 for 2,830 and 745 in a run of the committed bench. The row figures differ by no more than two identical runs of the committed bench differ (0.9006 and 0.9033 ns at ss_cold).
+
+   The powerup pairs ran one side at a time, because signoff runs two at-points of the bench at once (``signoff sim signoff/gaspix.toml powerup --corner C -j 1``, which at ss_cold and ff_hot also runs the 5 ms ramp with rst_n tied). Seconds are the wall time of the three runs of a corner: committed 298, 263 and 320 s at tt, ss_cold and ff_hot; square capture 253, 242 and 263 s; square capture and the new step cap 213, 195 and 254 s (``--out build/edges/h_new_pu_C``), 0.75 of the committed time. Run two at a time at tt, the 10 us, 1 ms and 5 ms runs took 71, 151 and 219 s committed and 49, 102 and 157 s new.
+
+   ======== ======== ============== ============== ============ ===============
+   Corner   Ramp     false, exact   first exact us end_miss     por_fall_us
+   ======== ======== ============== ============== ============ ===============
+   tt       10       0 8, 0 8       120, 120       0, 0         94.73, 94.776
+   tt       1000     0 14, 0 14     1080, 1080     0, 0         1057.1, 1056.8
+   tt       5000 *   0 29, 0 29     3700, 3700     0, 0         3656.9, 3655.2
+   ss_cold  10       0 5, 0 5       135, 135       0, 0         107.45, 107.45
+   ss_cold  1000     0 10, 0 11     1100, 1095     0, 0         1070.4, 1068.0
+   ss_cold  5000 *   0 14, 0 15     4450, 4400     0, 0         4379, 4370.5
+   ff_hot   10       0 12, 0 12     100, 100       0, 0         81.408, 81.481
+   ff_hot   1000     0 17, 0 17     1065, 1065     0, 0         1043.1, 1043.0
+   ff_hot   5000 *   0 43, 0 43     3000, 3000     0, 0         2955.4, 2959.8
+   ======== ======== ============== ============== ============ ===============
+
+   Rows marked * are the 5 ms ramp with rst_n tied and a capture every 50 us. Each cell gives the committed deck, then the new one. At ss_cold the capture at 1095 us (1 ms ramp) and the one at 4400 us (5 ms ramp) now read valid and exact, where the committed deck read them not valid. ``ready`` rises about 24.9 us after ``por`` falls at ss_cold, 1095.3 us in the committed run and 1092.9 us in the new one on a 1 ms ramp, so the capture that rises at 1095 us races the release in the committed run and follows it in the new one. The fall of ``por`` after the slow ramps moves by up to 9 us from run to run with the step pattern, because the bias settles slowly there. No false capture was read in any run, and the last capture was exact in every run.
 
 Release rows at the trip bench's new codes
    The release rows took their trim code and trip current from the trip bench outside signoff's mode. In the mode, on the one-pixel fixture, the trim search gives the same codes at tt and ss_cold and code 11 instead of 10 at ff_hot, and the trip current at each corner's own supply and temperature is 1.059 nA at tt (unchanged), 0.9605 nA at ss_cold (was 0.951) and 1.203 nA at ff_hot (was 1.189). The rows now run at those. At the old points the new release deck read 0 wrong valid, 0 no_sun and 0 held-flag captures at every corner, with ``ready`` rising 21.19, 24.86 and 16.99 us after ``por`` fell and 21.25, 24.94 and 17.02 us after ``trim_test`` fell at tt, ss_cold and ff_hot (the first cut of the sequence above). At the new points the final deck read the same zeros, with waits of 24.88 and 24.94 us at ss_cold and 16.96 and 17.09 us at ff_hot (``signoff sim signoff/gaspix.toml release --corner C --at trim_code=N --at trip_na=X``). The tt figures are those of the CI run in the README.

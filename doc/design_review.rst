@@ -120,8 +120,8 @@ The first landed circuit was reviewed the same way, as netlists and single runs 
    * - V6
      - The trip bench runs ngspice outside the HSPICE mode that signoff sets, and its comment claimed four-digit agreement, which holds only at tt.
      - Minor
-     - The speed-up is kept, because the mode costs 5 to 9 times the CPU. The measured difference is stated in the bench and in the design notes: the same trip point and code at tt, 0.8% lower at ss_cold and 1.5% lower at ff_hot, where the code differs by one.
-     - One trip run in each mode at tt, ss_cold and ff_hot, recorded in ``doc/design_notes.rst``.
+     - First kept with the measured difference stated: the same trip point and code at tt, 0.8% lower at ss_cold and 1.5% lower at ff_hot, where the code differed by one. The trip bench now runs in signoff's own mode on a one-pixel fixture (S2), and the release rows follow its codes (S1).
+     - One trip run in each mode at tt, ss_cold and ff_hot, recorded in ``doc/design_notes.rst``. Every trip run in CI is now in signoff's mode.
 
 Second review of the plan
 -------------------------
@@ -197,3 +197,53 @@ The macro with the drawn array was read again (netlists, layout script, model be
      - Major
      - The model is compared at 5 and 4 nA, no dimmer. At ss_cold and 4 nA the lines rise 14.0 us after release, inside the frame's run.
      - ``model`` bench prints the model's and the frame's latency at each of the three lights at every corner.
+
+Second review of the landed macro and of the cheaper sign-off
+-------------------------------------------------------------
+
+The macro at f2c3e0c was read and run again, and the plan to cut the sign-off's cost was then worked through by cases. W6 and W7 concern the macro, S1 to S5 the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W6
+     - The offset row read a sigma of 3.68 mV at ss_cold in one CI run and 5.52 mV in a later one, with no change to the pixel. Only the bias generator had gained devices, which gave every later device a new fixed-seed draw, and 30 samples fix a sigma only to about 25%.
+     - Minor
+     - ``make offset-seeds`` runs the offset bench over 100 fixed seeds at each corner and records the sigma, its 95% interval and the estimate from the kit's matching constants. The CI row keeps its 30 seeds.
+     - ``doc/offset_seeds.rst``, made on a clean clone of 41c1a1a: 4.911, 5.017 and 4.727 mV at tt, ss_cold and ff_hot, with 95% intervals of 4.31 to 5.71, 4.41 to 5.83 and 4.15 to 5.49 mV. The estimate from the pair and the mirror is 3.90 mV, 1.21 to 1.29 times below the measured sigmas.
+   * - W7
+     - The datasheet gave ``ready``'s wait as 17 to 25 us from the CI corners alone, while the release bench at the crossings ff_hot_low_supply and ss_low_passives saw 14.5 us.
+     - Minor
+     - ``make crossings`` runs the release bench once at each crossing, at the trim code and trip current that the trip bench finds there. The datasheet gives the wait over all of them.
+     - ``doc/crossings.rst``, made on a clean clone of a304336: ``ready`` rises 14.44 to 28.74 us after ``por`` or ``trim_test`` falls over the six crossings, against 16.96 to 24.94 us at the CI corners. Every release row reads 0 at every crossing.
+   * - S1
+     - In signoff's simulator mode the trim search picks code 11 at ff_hot, not 10, so release rows graded against 1.189 nA would run one LSB below production against a current that no bench prints.
+     - Major
+     - The release rows take their trim code and trip current from the new trip bench at each corner's own supply and temperature: 14 and 1.059 nA at tt, 16 and 0.9605 nA at ss_cold (was 0.951 nA), 11 and 1.203 nA at ff_hot (was 10 and 1.189 nA). The release figures at both are in the design notes.
+     - Release rows at tt, ss_cold and ff_hot at the new codes, all 0 in the CI run of CI_COMMIT.
+   * - S2
+     - A one-pixel trip fixture checked only at each corner's own point would miss the trip row's extremes, and a fixture with the schematic pixel differs from the drawn pixel, whose split fingers fall into other model bins.
+     - Major
+     - The fixture's pixel is cut at run time from the extracted array (pixel 0,0 with its junctions and capacitors). ``make trip-check`` compares the fixture with the 64-pixel array bench at all 12 points of the trip row and the 3 trim points, both in signoff's mode.
+     - ``doc/trip_check.rst``, made on a clean clone of e19dfc1: 15 of 15 points agree, the largest difference +0.031% at ss_cold, 0 C, 1.62 V, with the same codes and iref_test currents. The schematic pixel reads 0.2% lower at tt.
+   * - S3
+     - Thinning the release captures drops captures that the rows judge, and a dense window placed at the expected rise of ``ready`` would miss a timer that releases at ``por``'s fall.
+     - Major
+     - Every capture stays, every 0.5 us. Each costs less: a square generator with the same 2 ns edges, which sets no tenfold step cut after its corners, no 5 fF load on capture, and ngspice's default truncation tolerance on the analog nodes. ``trim_test`` is placed from the measured fall of ``por`` and rise of ``ready``, no sooner than before, and the script looks for ``ready``'s release from ``por``'s rise on.
+     - Release rows at three corners. ``tests/test_release.tcl`` judges a record released at ``por``'s fall and one released before it, with figures.
+   * - S4
+     - The named cuts reach about 100 CPU-minutes, not 90, before the drawn blocks add theirs.
+     - Budget
+     - Every part of the table was cut, with the map, powerup, step, offset and the faults as well as trip and release.
+     - The README's CI time table from the CI run of CI_COMMIT under ``/usr/bin/time``: CI_TIME.
+   * - S5
+     - The trip seed record took its cells from the bench being replaced and would compare a fixture figure with array seeds.
+     - Minor
+     - ``tools/trip_seeds.tcl`` runs the 64-pixel array bench in signoff's mode and names the mode on its page.
+     - ``make trip-seeds``, run with two seeds at ff_hot to show that it works. The whole record, about 12 CPU-hours, was not run, so ``doc/trip_seeds.rst`` still describes the bench of a1b81cf outside the mode.

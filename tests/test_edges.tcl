@@ -154,4 +154,12 @@ near "window ends inside a step" [lindex [edges::window {0 1 2} {0 2 2} 0.5 1.5]
 fails "window outside the record" {edges::window $times $triangle 30e-9 50e-9} "*inside the record*"
 fails "window backwards" {edges::window $times $triangle 20e-9 10e-9} "*inside the record*"
 
+puts "check_margin"
+# The margin is 20 us: a record to 30 us covers a release at 9 us, not one at 11 us
+near "record 21 us past a release at 9 us" [edges::check_margin {0 10e-6 20e-6 30e-6} 9e-6] 21e-6 1e-9
+fails "record 19 us past a release at 11 us" {edges::check_margin {0 10e-6 20e-6 30e-6} 11e-6} "*short of the 20 us margin*"
+near "record ending on the margin" [edges::check_margin {0 1e-6 25e-6} 5e-6] 20e-6 1e-9
+fails "record ending before the release" {edges::check_margin {0 10e-6} 12e-6} "*short of*"
+fails "empty record" {edges::check_margin {} 1e-6} "*fewer than two*"
+
 finish
