@@ -219,20 +219,20 @@ After ``por`` or ``trim_test`` falls, pd_ref drops from the boost level, dips 12
      - ff_hot
    * - Trim code, trip current
      - 14, 1.059 nA
-     - 16, 0.951 nA
-     - 10, 1.189 nA
+     - 16, 0.9605 nA
+     - 11, 1.203 nA
    * - ``ready`` rises, after ``por`` falls
      - 21.2 us
      - 24.9 us
-     - 17.1 us
+     - 17.0 us
    * - ``ready`` rises, after ``trim_test`` falls
      - 21.3 us
-     - 25.0 us
-     - 17.0 us
+     - 24.9 us
+     - 17.1 us
    * - First exact capture, after ``por`` falls
-     - 21.3 us
-     - 25.1 us
-     - 17.2 us
+     - 21.5 us
+     - 25.2 us
+     - 17.3 us
    * - First exact capture, after ``trim_test`` falls
      - 21.6 us
      - 25.1 us
@@ -246,19 +246,19 @@ After ``por`` or ``trim_test`` falls, pd_ref drops from the boost level, dips 12
      - 0
      - 0
 
-The spot is 3 by 3 with a 10 nA centre. Each code has one edge of pixels at 1.25 times the corner's trip current and one with a pixel at 1.9 times, and a ring of pixels at 0.7 times surrounds it, which must read dark. The macro runs in continuous mode at the corner's own production code from a 10 us supply ramp, with ``rst_n`` tied to the supply, and ``trim_test`` is high for 10 us from 150 us. The figures are the release rows of the CI run of commit 174de44 (schematic blocks with the extracted array). At the six crossing corners of ``make crossings``, which put each process against the other end of supply, temperature or passives, ``ready`` rises 14.44 us (ff_hot_low_supply) to 28.74 us (ss_cold_high_supply) after the fall, and every release row holds there as well (page "Crossing corners", made on a clean clone of a304336). Allow 30 us from the fall of ``por`` or ``trim_test`` to the first capture.
+The spot is 3 by 3 with a 10 nA centre. Each code has one edge of pixels at 1.25 times the corner's trip current and one with a pixel at 1.9 times, and a ring of pixels at 0.7 times surrounds it, which must read dark. The macro runs in continuous mode at the corner's own production code from a 10 us supply ramp, with ``rst_n`` tied to the supply, and ``trim_test`` is high for 10 us from 150 us, or later if ``ready`` rises late. The figures are the release rows of the CI run of commit e61585a (schematic blocks with the extracted array). At the six crossing corners of ``make crossings``, which put each process against the other end of supply, temperature or passives, ``ready`` rises 14.44 us (ff_hot_low_supply) to 28.74 us (ss_cold_high_supply) after the fall, and every release row holds there as well (page "Crossing corners", made on a clean clone of a304336). Allow 30 us from the fall of ``por`` or ``trim_test`` to the first capture.
 
 Trim
 ----
 
-The trip current is I = I_unit x (32 + code), with I_unit about 21.8 pA at tt (18.6 pA at ss_cold, 27.1 pA at ff_hot, from the DAC's operating point in single runs of ``signoff sim signoff/gaspix.toml model`` on a clean clone of b0a2d73, schematic), so one step is 2.2% of the current at code 14 and 3.1% at code 0. To trim a part, hold it at 27 C and 1.8 V, set ``trim_test`` high, hold ``iref_test`` near 0.36 V and step trim4 to trim0 through codes 0 to 31. Keep the code whose ``iref_test`` current is nearest 1 nA and drive it on trim4 to trim0 from then on. While ``trim_test`` is high the DAC boosts pd_ref, so no pixel fires, and ``ready`` is low, so the logic is held clear. When ``trim_test`` falls, pd_ref relaxes from the boost level as it does after ``por``, and ``ready`` rises 17.0 us (ff_hot), 21.3 us (tt) and 25.0 us (ss_cold) later. The first capture after that reads the spot exactly (section "Release of the logic").
+The trip current is I = I_unit x (32 + code), with I_unit about 21.8 pA at tt (18.6 pA at ss_cold, 27.1 pA at ff_hot, from the DAC's operating point in single runs of ``signoff sim signoff/gaspix.toml model`` on a clean clone of b0a2d73, schematic), so one step is 2.2% of the current at code 14 and 3.1% at code 0. To trim a part, hold it at 27 C and 1.8 V, set ``trim_test`` high, hold ``iref_test`` near 0.36 V and step trim4 to trim0 through codes 0 to 31. Keep the code whose ``iref_test`` current is nearest 1 nA and drive it on trim4 to trim0 from then on. While ``trim_test`` is high the DAC boosts pd_ref, so no pixel fires, and ``ready`` is low, so the logic is held clear. When ``trim_test`` falls, pd_ref relaxes from the boost level as it does after ``por``, and ``ready`` rises 17.1 us (ff_hot), 21.3 us (tt) and 24.9 us (ss_cold) later. The first capture after that reads the spot exactly (section "Release of the logic").
 
-The trim search of the trip bench finds code 14 at tt, 16 at ss_cold and 10 at ff_hot (design notes). The CI run of 174de44 gives the same range, 10 to 16, against the project's limit of 2 to 29. Over 30 mismatch seeds the search finds codes 14 to 20 at ss_cold and 8 to 13 at ff_hot, and 2 to 6 and 22 to 29 at the two crossings of the passives against the transistors (page "Trip photocurrent over mismatch seeds", ``make trip-seeds`` at commit a1b81cf with a local change to the ``por`` delay cap, before the release timer, extracted array).
+The trim search of the trip bench finds code 14 at tt, 16 at ss_cold and 11 at ff_hot in signoff's simulator mode (CI run of e61585a), against the project's limit of 2 to 29. At the crossing corners it finds 4 to 26 (page "Crossing corners"). Over 30 mismatch seeds the search finds codes 14 to 20 at ss_cold and 8 to 13 at ff_hot, and 2 to 6 and 22 to 29 at the two crossings of the passives against the transistors (page "Trip photocurrent over mismatch seeds", ``make trip-seeds`` at commit a1b81cf with a local change to the ``por`` delay cap, before the release timer, extracted array, outside signoff's simulator mode).
 
 Thresholds
 ----------
 
-In continuous mode the threshold is the trimmed current. The trip point, as the mean over the array after the trim at 27 C and 1.8 V on each process corner, lies between 0.9506 nA (ff_hot process, 0 C, 1.62 V) and 1.195 nA (CI run of 174de44, extracted array). The figure below holds the typical part's code and sweeps temperature at both supplies.
+In continuous mode the threshold is the trimmed current. The trip point, as the mean over the array after the trim at 27 C and 1.8 V on each process corner, lies between 0.9605 nA (ss_cold process, 0 C, 1.62 V) and 1.203 nA (ff_hot process, 70 C, 1.98 V) in the CI run of e61585a. CI finds it on one drawn pixel cut from the extracted array, which agrees with the mean of the 64 extracted pixels within 0.04% at each of these points (page "Trip fixture against the pixel array"). The figure below holds the typical part's code and sweeps temperature at both supplies.
 
 .. image:: trip_sweep.png
 

@@ -226,7 +226,7 @@ The macro at f2c3e0c was read and run again, and the plan to cut the sign-off's 
      - In signoff's simulator mode the trim search picks code 11 at ff_hot, not 10, so release rows graded against 1.189 nA would run one LSB below production against a current that no bench prints.
      - Major
      - The release rows take their trim code and trip current from the new trip bench at each corner's own supply and temperature: 14 and 1.059 nA at tt, 16 and 0.9605 nA at ss_cold (was 0.951 nA), 11 and 1.203 nA at ff_hot (was 10 and 1.189 nA). The release figures at both are in the design notes.
-     - Release rows at tt, ss_cold and ff_hot at the new codes, all 0 in the CI run of CI_COMMIT.
+     - Release rows at tt, ss_cold and ff_hot at the new codes, all 0 in the CI run of e61585a.
    * - S2
      - A one-pixel trip fixture checked only at each corner's own point would miss the trip row's extremes, and a fixture with the schematic pixel differs from the drawn pixel, whose split fingers fall into other model bins.
      - Major
@@ -241,7 +241,7 @@ The macro at f2c3e0c was read and run again, and the plan to cut the sign-off's 
      - The named cuts reach about 100 CPU-minutes, not 90, before the drawn blocks add theirs.
      - Budget
      - Every part of the table was cut, with the map, powerup, step, offset and the faults as well as trip and release.
-     - The README's CI time table from the CI run of CI_COMMIT under ``/usr/bin/time``: CI_TIME.
+     - The README's CI time table from the CI run of e61585a under ``/usr/bin/time``: 799 s and 87 CPU-minutes on 8 cores, against 22 minutes and 100 CPU-minutes. Trip, the faults and the map came in under their targets, and release (1081 against 800 run-seconds), powerup (587 against 450), step (440 against 400) and ready_edge (712 against 300) did not.
    * - S5
      - The trip seed record took its cells from the bench being replaced and would compare a fixture figure with array seeds.
      - Minor
