@@ -778,4 +778,4 @@ Records made at earlier commits
    They are made again once the whole macro is drawn, because that changes every whole-macro netlist again.
 
 Sign-off inside its budget
-   The CI run on a clean clone of e61585a, alone on 8 cores, took 799 s for ``make check`` and 87 CPU-minutes under ``/usr/bin/time``, against 2039 s and 171 CPU-minutes for f2c3e0c, and both configurations ended SIGNOFF PASS with every row met. The ``ci_time`` item left ``signoff/pending``. Four parts stayed over the targets that the cut was planned with, although the whole came in under its aim: release took 1081 run-seconds against 800, powerup 587 against 450, step 440 against 400 and ready_edge 712 against 300. Under CI's load every run is slower than alone (ready_edge 119 s a run against 78 to 93 s side by side with one other run), and each of the four still spends most of its time where its rows look: the release and powerup runs in the macro's start-up before ``por`` falls, and the ready_edge runs in the supply ramp at ``reltol = 1e-4``, which the entries above tried to cut and kept.
+   The CI run on a clean clone of e61585a, alone on 8 cores, took 799 s for ``make check`` and 87 CPU-minutes under ``/usr/bin/time``, against 2039 s and 171 CPU-minutes for f2c3e0c, and both configurations ended SIGNOFF PASS with every row met. A second CI run on a clean clone of c0e77dd, which changed only documents, took 990 s and 104 CPU-minutes (6107 s user, 147 s system) with the same verdicts, so the same work varies by a fifth between runs on this machine and the second run is 4% over the 100 CPU-minutes. The ``ci_time`` item stays in ``signoff/pending`` with both figures. Four parts stayed over the targets that the cut was planned with, although the whole came in under its aim: release took 1081 run-seconds against 800, powerup 587 against 450, step 440 against 400 and ready_edge 712 against 300. Under CI's load every run is slower than alone (ready_edge 119 s a run against 78 to 93 s side by side with one other run), and each of the four still spends most of its time where its rows look: the release and powerup runs in the macro's start-up before ``por`` falls, and the ready_edge runs in the supply ramp at ``reltol = 1e-4``, which the entries above tried to cut and kept.

@@ -241,7 +241,7 @@ The macro at f2c3e0c was read and run again, and the plan to cut the sign-off's 
      - The named cuts reach about 100 CPU-minutes, not 90, before the drawn blocks add theirs.
      - Budget
      - Every part of the table was cut, with the map, powerup, step, offset and the faults as well as trip and release.
-     - The README's CI time table from the CI run of e61585a under ``/usr/bin/time``: 799 s and 87 CPU-minutes on 8 cores, against 22 minutes and 100 CPU-minutes. Trip, the faults and the map came in under their targets, and release (1081 against 800 run-seconds), powerup (587 against 450), step (440 against 400) and ready_edge (712 against 300) did not.
+     - The README's CI time table from the CI run of e61585a under ``/usr/bin/time``: 799 s and 87 CPU-minutes on 8 cores, against 22 minutes and 100 CPU-minutes. A second run of the same design took 990 s and 104 CPU-minutes, so ``ci_time`` stays open. Trip, the faults and the map came in under their targets, and release (1081 against 800 run-seconds), powerup (587 against 450), step (440 against 400) and ready_edge (712 against 300) did not.
    * - S5
      - The trip seed record took its cells from the bench being replaced and would compare a fixture figure with array seeds.
      - Minor
