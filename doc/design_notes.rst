@@ -479,7 +479,7 @@ The entries below come from cutting the sign-off from about 2040 s and 150 to 17
 Trip bench too slow for CI and outside signoff's mode
    The CI run spent 2239 run-seconds on the 15 runs of ``trip``: a trim search on the whole macro and a DC sweep of one light mirrored into all 64 extracted pixels, in ngspice without signoff's HSPICE mode (the bench copied signoff's init less its ``ngbehavior`` line). The 64 trip points agreed to 1e-7%, so one pixel says what the array says. ``trip`` now runs in signoff's own mode (``ngbehavior=hsa``) on a fixture: the trim search on the bias generator and the trim DAC alone, with the buffer's bias diode on ``ibias_buf`` and the tester's pin at 0.36 V through 10 k, then the light on one pixel in a fixture of the bias generator, the DAC into the replica photodiode, the threshold buffer, the pixel's row and column lines with their receivers and the other pixels' pull-downs, and the other 63 tails, vth inputs and mirrors as wide load devices. The pixel is the drawn pixel x_r0_c0, cut at run time from the extracted array that signoff supplies in ``$SIGNOFF_NETLIST`` (14 devices with their extracted junctions and 38 coupling capacitors, a capacitor to another pixel's net taken to vss). The remaining 372 fF on vth from the extraction is one capacitor. Under ``--schematic`` the fixture holds the schematic pixel. The whole-macro bench became ``trip_array`` (``benches/trip_array.toml``, outside ``signoff/``).
 
-   Figures, extracted pixel, schematics of the other blocks, signoff's mode, ``signoff sim signoff/gaspix.toml trip --corner C --at temp=T --at vdd=V`` as run by ``make trip-check`` (TRIP_JOBS=2) from commit 0de53e7 with local changes:
+   Figures, extracted pixel, schematics of the other blocks, signoff's mode, ``signoff sim signoff/gaspix.toml trip --corner C --at temp=T --at vdd=V`` as run by ``make trip-check`` (TRIP_JOBS=2) from commit 0de53e7 with local changes, which were the new trip benches, fixture decks, ``tools/trip_check.tcl`` and their tests, committed later as e19dfc1. The record ``doc/trip_check.rst``, made again on a clean clone of e19dfc1, gives the same figures:
 
    ========  =====  ======  ====  =========  ===========
    corner    temp   vdd     code  iref_test  trip (nA)
@@ -625,7 +625,7 @@ Release figures before and after
         - 5,961
         - 370
 
-   Over the six crossings ``ready`` rose 14.44 to 28.74 us after ``por`` or ``trim_test`` fell, and over the sign-off corners 16.99 to 24.94 us. At tt the new run took 0.56 of the old run's seconds under the same kind of load, with 0.40 of its points, because the points before ``por`` falls, while the macro starts, cost more than those between captures. Scaled from that, the three CI runs would take about 680 run-seconds under CI's load against 1220, which is measured only once the lead's CI run has them.
+   Over the six crossings ``ready`` rose 14.44 to 28.74 us after ``por`` or ``trim_test`` fell, and over the sign-off corners 16.99 to 24.94 us. At tt the new run took 0.56 of the old run's seconds under the same kind of load, with 0.40 of its points, because the points before ``por`` falls, while the macro starts, cost more than those between captures. Scaled from that, the three CI runs would take about 680 run-seconds under CI's load against 1220, which the CI run of e61585a measured at 1081 run-seconds.
 
 Crossings record without the release bench
    ``tools/crossings.tcl`` ran frame and step at each crossing but not the release bench, so the datasheet's wait for ``ready`` rested on the sign-off corners. The tool now reads the trip current at each corner's own supply and temperature from the trip run's log, runs the release bench there at that corner's code, starts those six runs before the others because they are the longest, and writes the release rows once a run (the nine rows read one run) with a table of ``ready``'s waits and their range. A corner whose trip run gives no current is listed as a release that did not run. A whole ``make crossings`` was not run. From the runs above, under the same load, the trip stage takes about 2 minutes (24 to 30 s a supply and temperature point on the staircase trip bench, 4 or 5 points a corner), and the second stage about 5,100 run-seconds (release 2,400, offset 1,200, the rest about 1,500), about 11 to 12 minutes on 8 cores, with the longest run 7.5 minutes. That is about 14 to 15 minutes in all, of which the release runs add about 5.
@@ -653,7 +653,7 @@ Planted missing via caught by the whole map
    The fault ``missing_via_map`` reran the 64-point map at three corners, 742 s with the LVS fault in the CI run of dd5269b. The new project row ``line_pulls`` (bench ``pulls``, ``benches/pulls.sp`` and ``benches/pulls.tcl``) lights the array in eight steps, pixel r,c at step (c - r) mod 8, so each step lights one pixel in every row and every column and every line is pulled by exactly one pixel, then a ninth step with every pixel dark. Every line must be asserted at each lit step and released at the dark step, and the figure is the count of lines that are not, at most 0, at all three corners. Without the fault it reads 0 at tt, ss_cold and ff_hot in 15, 11 and 12 s (``signoff run signoff/pixel_array.toml -j 2``, extracted array). The fault now names ``spec:line_pulls``, and in that run it read 1 line at every corner ("step 1 row_hit3 not asserted", pixel 3,4 lit at step 1) in 38, 38 and 12 s, with ``missing_via_lvs`` caught by LVS in 10 s, so the two faults took about 98 run-seconds and the faults check 63 s against 742 run-seconds in the CI run of dd5269b. The whole run ended SIGNOFF PASS.
 
 Dead start-up crawling to the end of its record
-   Under the planted dead start-up the pixel bias is far off its live value (269 uA against 1.555 uA at ff_hot, 20 us into a 10 us ramp), and the run crawls through the whole 130 us record, 300 to 340 s at ff_hot in CI and more than 900 s under this machine's load before it was stopped by hand. The startup deck now stops a run whose pixel bias is off its live value by a factor of 2 or more later than 20 us after the ramp ends, which has then missed both 20 us settle limits. The first cut stopped on the ``time`` vector. That puts a breakpoint at the stop time, and the working part's figures moved (tt, 10 us ramp: por_fall_us 94.73 to 94.61 us, bias_live_error_pct 0.0696 to 0.08049). At ff_hot on the 1 ms ramp settle_after_ramp_us moved from 0 to 59.81 us and por_margin_us from 119.2 to -16.95 us, because the new steps resolved a one-point glitch of +3.6% on the DAC current at 1059.8 us that the old steps pass over. The stop now reads the elapsed time from a node of its own (a 1 V/s source), which sets no breakpoint. Every startup_currents.txt and startup_por.txt of a working part is then byte for byte the same as before at the ramps 10, 1000, 5000 and 10000 us at tt, ss_cold and ff_hot (``signoff sim signoff/gaspix.toml startup --corner tt,ss_cold,ff_hot --at ramp_us=10,1000,5000,10000``). Under the fault (a copy with ``tests/faults/dead_startup.patch``) the 10 us ramp prints settle_us = 30.01, 30.03 and 30 us at tt, ss_cold and ff_hot, still over the 20 us limit, and the runs took 32, 10 and 124 s on this machine at a load of about 12 on 8 cores. In ``signoff run signoff/gaspix.toml --only faults -j 2`` the fault ``dead_startup`` failed ``startup`` with 30.03 us at ss_cold (3 values from 30 to 30.03) in 124, 12 and 57 s at ff_hot, ss_cold and tt, 182 s for the check, and ``pixel_tail_half`` ran its six bias runs in 36 s. ``short_last_line`` had not started, and on a copy of the commit with its patch ``signoff sim signoff/gaspix.toml logic`` read 40 failures in 59 s. The run was stopped by hand, because with ``--only faults`` signoff also runs the whole specification on a clean copy first.
+   Under the planted dead start-up the pixel bias is far off its live value (269 uA against 1.555 uA at ff_hot, 20 us into a 10 us ramp), and the run crawls through the whole 130 us record, 300 to 340 s at ff_hot in CI and more than 900 s under this machine's load before the run was killed. The startup deck now stops a run whose pixel bias is off its live value by a factor of 2 or more later than 20 us after the ramp ends, which has then missed both 20 us settle limits. The first cut stopped on the ``time`` vector. That puts a breakpoint at the stop time, and the working part's figures moved (tt, 10 us ramp: por_fall_us 94.73 to 94.61 us, bias_live_error_pct 0.0696 to 0.08049). At ff_hot on the 1 ms ramp settle_after_ramp_us moved from 0 to 59.81 us and por_margin_us from 119.2 to -16.95 us, because the new steps resolved a one-point glitch of +3.6% on the DAC current at 1059.8 us that the old steps pass over. The stop now reads the elapsed time from a node of its own (a 1 V/s source), which sets no breakpoint. Every startup_currents.txt and startup_por.txt of a working part is then byte for byte the same as before at the ramps 10, 1000, 5000 and 10000 us at tt, ss_cold and ff_hot (``signoff sim signoff/gaspix.toml startup --corner tt,ss_cold,ff_hot --at ramp_us=10,1000,5000,10000``). Under the fault (a copy with ``tests/faults/dead_startup.patch``) the 10 us ramp prints settle_us = 30.01, 30.03 and 30 us at tt, ss_cold and ff_hot, still over the 20 us limit, and the runs took 32, 10 and 124 s on this machine at a load of about 12 on 8 cores. In ``signoff run signoff/gaspix.toml --only faults -j 2`` the fault ``dead_startup`` failed ``startup`` with 30.03 us at ss_cold (3 values from 30 to 30.03) in 124, 12 and 57 s at ff_hot, ss_cold and tt, 182 s for the check, and ``pixel_tail_half`` ran its six bias runs in 36 s. ``short_last_line`` had not started, and on a copy of the commit with its patch ``signoff sim signoff/gaspix.toml logic`` read 40 failures in 59 s. That run was killed before its end, because with ``--only faults`` signoff also runs the whole specification on a clean copy first. The CI run of e61585a caught all three faults (README, "Planted faults").
 
    The working part's figures, the same before and after (schematic blocks, ``signoff sim signoff/gaspix.toml startup --corner tt,ss_cold,ff_hot --at ramp_us=10,1000,5000,10000``, before on a clean copy of the commit). Rows judge each figure only at its own ramps.
 
@@ -711,7 +711,7 @@ Capture edges of the powerup bench
    The capture came from a pulse source through 1 k into the logic's 5 fF input load. As in the release bench, each corner of the pulse cut the step tenfold and the load held the steps small after each edge. The capture now comes from a square generator with the same 2 ns edges through the same 1 k. It idles at a negligible rate until a low part of the period before the first capture, so every capture rises at the same time as before, and the deck sets ``cload_capture`` to 0 with ``alter``. The deck checks that each capture rises through half the supply 1 ns after its period starts, within 10 ps, and prints no ``false_captures`` otherwise. Run alone side by side at tt on a 10 us ramp (``xtrtol=7`` in both), the run took 4,835 Newton iterations against 6,571, 1,317 accepted points against 1,730 and 74 against 93 s of analysis, with the same captures.
 
 Powerup trials without signoff's ngspice settings
-   A copy of a powerup deck run by hand without signoff's ``.spiceinit`` (no ``ng_nomodcheck``, no ``ngbehavior=hsa``) took 76 s to read the netlist against 5.7 s with it. Timings of a deck copied out of a signoff run folder need that file beside the deck.
+   A copy of a powerup deck run with ``ngspice -b`` without signoff's ``.spiceinit`` (no ``ng_nomodcheck``, no ``ngbehavior=hsa``) took 76 s to read the netlist against 5.7 s with it. Timings of a deck copied out of a signoff run folder need that file beside the deck.
 
 Powerup step cap on slow ramps
    The powerup bench capped the step at a thousandth of the ramp, 1 us on a 1 ms ramp and 5 us on the 5 ms ramp, through the ramp where the logic is held clear or the supply moves slowly. The cap is now two thousandths (2 and 10 us, and 200 ns on a 10 us ramp as before). Every capture that a row judges is the same at tt, ss_cold and ff_hot, including the 5 ms ramp at each corner (table below).
