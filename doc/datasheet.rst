@@ -21,7 +21,7 @@ Block diagram
    bias_generator (beta multiplier, start-up, por, release timer) --> vbp_pixel, vbp_pullup, ibias_buf, por, ready
              ^ trim_test
 
-The bias generator also drives ``por``, which boosts pd_ref while the bias starts, and ``ready``, which holds the centroid logic clear until pd_ref has settled after ``por`` or ``trim_test``. The photodiodes are not part of the macro. Every anode, the replica's included, is a pin.
+The bias generator also drives ``por``, which boosts pd_ref while the bias starts, and ``ready``, which holds the centroid logic clear until pd_ref has settled after a supply ramp or ``trim_test``. The photodiodes are not part of the macro. Every anode, the replica's included, is a pin.
 
 Ports
 -----
@@ -208,7 +208,7 @@ At the release ``ready`` rises in 0.19 ns (ff_hot) to 0.40 ns (ss_cold), 10 to 9
 Release of the logic
 --------------------
 
-After ``por`` or ``trim_test`` falls, pd_ref drops from the boost level, dips 12 to 21 mV below its final voltage 4 to 6 us later and returns to within 1 mV of it after 12 to 14 us. In that time a pixel just above the trip current can stay dark, and one at about half the trip current can read lit. ``ready`` waits out the whole of it. The wait comes from a 145 fF timer drained by the bias generator's 10 nA unit, which also sets the reference current through the DAC, so the wait follows the threshold's time constant across corners.
+After ``por`` falls at the end of a supply ramp, or after ``trim_test`` falls, pd_ref drops from the boost level, dips 12 to 21 mV below its final voltage 4 to 6 us later and returns to within 1 mV of it after 12 to 14 us. In that time a pixel just above the trip current can stay dark, and one at about half the trip current can read lit. ``ready`` waits out the whole of it. The wait comes from a 145 fF timer drained by the bias generator's 10 nA unit, which also sets the reference current through the DAC, so the wait follows the threshold's time constant across corners. After a ``por`` that an upset or a collapse of the bias core raises at full supply, ``ready`` can rise before pd_ref is back within 1 mV of its final voltage at the fast corners, so the first captures after it can misread a pixel near the trip current.
 
 .. list-table:: Release with a graded spot, a capture every 0.5 us
    :header-rows: 1

@@ -247,3 +247,8 @@ The macro at f2c3e0c was read and run again, and the plan to cut the sign-off's 
      - Minor
      - ``tools/trip_seeds.tcl`` runs the 64-pixel array bench in signoff's mode and names the mode on its page.
      - ``make trip-seeds``, run with two seeds at ff_hot to show that it works. The whole record, about 12 CPU-hours, was not run, so ``doc/trip_seeds.rst`` still describes the bench of a1b81cf outside the mode.
+   * - W8
+     - Found after this review: ``ready`` can rise before pd_ref settles after a ``por`` that an upset raises at full supply, at fast corners.
+     - Minor
+     - None in the circuit; the documents limit the claim.
+     - No bench or row.
